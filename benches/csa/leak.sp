@@ -1,0 +1,19 @@
+* csa output baseline shift under sensor leakage
+.param ib=0.5u ik=8n
+Vdd vdd 0 {vdd}
+Ib 0 ibias dc {ib}
+Ik 0 ikrum dc {ik}
+Cdet in 0 150f
+Cload out 0 50f
+Ileak 0 in dc 0
+Xdut in out vdd 0 ikrum ibias csa
+.control
+op
+let base0 = v(out)
+set b0 = "$&base0"
+alter ileak dc = 5n
+op
+let shift_mv = abs(v(out) - $b0)*1e3
+print shift_mv
+.endc
+.end

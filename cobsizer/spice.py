@@ -1,0 +1,123 @@
+import re
+import shlex
+from dataclasses import dataclass, field
+
+
+class NetlistError(Exception):
+    pass
+
+
+MOS_MODELS = {
+    "sky130_fd_pr__nfet_01v8": "nfet",
+    "sky130_fd_pr__pfet_01v8": "pfet",
+}
+CAP_MODELS = {
+    "sky130_fd_pr__cap_mim_m3_1": "mim",
+}
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    model: str
+    nets: list
+    params: dict = field(default_factory=dict)
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.rstrip()
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("continuation line before any statement")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def _number(text, where):
+    value = text.strip().strip("'\"")
+    match = re.fullmatch(r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([a-zA-Z]*)", value)
+    if not match:
+        raise NetlistError(f"{where}: '{text}' is not a number")
+    scale = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "m": 1e-3, "k": 1e3}
+    suffix = match.group(2).lower()
+    if suffix not in scale:
+        raise NetlistError(f"{where}: unit '{match.group(2)}' of '{text}' is not known")
+    return float(match.group(1)) * scale[suffix]
+
+
+def parse_subckt(text, name):
+    """Devices of one subcircuit, in netlist order."""
+    ports = None
+    devices = []
+    inside = False
+    for number, line in enumerate(_logical_lines(text), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        words = stripped.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == name:
+            if ports is not None:
+                raise NetlistError(f"subcircuit {name} is defined twice")
+            ports = words[2:]
+            inside = True
+            continue
+        if not inside:
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if keyword.startswith("."):
+            raise NetlistError(f"line {number}: '{words[0]}' inside {name} is not handled")
+        devices.append(_device(stripped, number))
+    if ports is None:
+        raise NetlistError(f"no .subckt {name} in the netlist")
+    if inside:
+        raise NetlistError(f"subcircuit {name} has no .ends")
+    return ports, devices
+
+
+def _device(line, number):
+    try:
+        words = shlex.split(line, posix=True)
+    except ValueError as error:
+        raise NetlistError(f"line {number}: {error}") from None
+    positional = [w for w in words if "=" not in w]
+    params = {}
+    for word in words:
+        if "=" in word:
+            key, _, value = word.partition("=")
+            params[key.lower()] = value
+    name = positional[0]
+    if not name[0].lower() == "x":
+        raise NetlistError(f"line {number}: {name} is not a subcircuit instance of the kit")
+    model = positional[-1]
+    nets = positional[1:-1]
+    where = f"line {number} ({name})"
+    if model in MOS_MODELS:
+        if len(nets) != 4:
+            raise NetlistError(f"{where}: a transistor needs 4 nets, found {len(nets)}")
+        kind = MOS_MODELS[model]
+        values = {key: _number(params[key], where) for key in ("w", "l") if key in params}
+        if set(values) != {"w", "l"}:
+            raise NetlistError(f"{where}: W and L are both needed")
+        values["nf"] = int(_number(params.get("nf", "1"), where))
+        values["m"] = int(_number(params.get("m", "1"), where))
+    elif model in CAP_MODELS:
+        if len(nets) != 2:
+            raise NetlistError(f"{where}: a MIM capacitor needs 2 nets, found {len(nets)}")
+        kind = CAP_MODELS[model]
+        values = {key: _number(params[key], where) for key in ("w", "l") if key in params}
+        if set(values) != {"w", "l"}:
+            raise NetlistError(f"{where}: W and L are both needed")
+        values["m"] = int(_number(params.get("m", params.get("mf", "1")), where))
+    else:
+        raise NetlistError(f"{where}: model {model} is not a device the layout can draw")
+    if values["m"] != 1:
+        raise NetlistError(f"{where}: m={values['m']}; repeat the instance instead")
+    return Device(name[1:], kind, model, nets, values)
