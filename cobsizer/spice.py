@@ -39,15 +39,11 @@ def _logical_lines(text):
 
 
 def _number(text, where):
+    # Sizes are bare numbers in um, as the kit's models take them; a suffix would mean metres.
     value = text.strip().strip("'\"")
-    match = re.fullmatch(r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([a-zA-Z]*)", value)
-    if not match:
-        raise NetlistError(f"{where}: '{text}' is not a number")
-    scale = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "m": 1e-3, "k": 1e3}
-    suffix = match.group(2).lower()
-    if suffix not in scale:
-        raise NetlistError(f"{where}: unit '{match.group(2)}' of '{text}' is not known")
-    return float(match.group(1)) * scale[suffix]
+    if not re.fullmatch(r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?", value):
+        raise NetlistError(f"{where}: '{text}' is not a number in um")
+    return float(value)
 
 
 def parse_subckt(text, name):

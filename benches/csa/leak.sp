@@ -1,5 +1,5 @@
 * csa output baseline shift under sensor leakage
-.param ib=0.5u ik=8n
+.param ib=0.5u ik=10n
 Vdd vdd 0 {vdd}
 Ib 0 ibias dc {ib}
 Ik 0 ikrum dc {ik}

@@ -1,5 +1,5 @@
 * csa equivalent noise charge with 50 ns cr-rc weighting
-.param q=0.25f ib=0.5u ik=8n tau=50n
+.param q=0.25f ib=0.5u ik=10n tau=50n
 Vdd vdd 0 {vdd}
 Ib 0 ibias dc {ib}
 Ik 0 ikrum dc {ik}

@@ -1,0 +1,113 @@
+Design review
+=============
+
+Three readers went through the plan of cobsizer before the first block was built, and a second
+reading added three cases. Each finding keeps its failing case, its severity, the fix, and the test
+or run that covers it. A row whose part is not built yet names the step that will bring its test.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR1
+     - Ikrum taken from the return row alone. The Krummenacher decay runs during the rise and costs
+       the ballistic factor x^(x/(1-x)), so the peak at ss, -40 °C, cap low fell to 74 to 77 % at
+       21 nA.
+     - high
+     - The peak equation carries the ballistic factor, the feedback parasitics and the corner's
+       Cf. Ikrum is chosen inside the window of the peak row at -40 °C with cap low and the return
+       row at 125 °C with cap high. Cg13 is kept near 1 pF.
+     - v0 by hand: the window was simulated on the schematic at both corners (6 to 45 nA) and
+       Ikrum set to 10 nA, see the hand sizing note. The equation test against a two-pole deck and
+       the runs at the window edges ±20 % come with the equations and sizing issues.
+   * - DR2
+     - Corner predictions keyed on gm/ID, which moves with temperature. gm/ID = 25 has no entry
+       at 125 °C, and M1's gm is overstated by 23 to 31 % there.
+     - high
+     - The lookup is keyed on gm/ID or ID/W. Every corner is predicted from the fixed device's ID/W.
+     - Comes with the tables issue: gm of M1 and M10 predicted at ss, 125 °C within 2 % of an
+       operating point, and gm_id=25 at 125 °C raising.
+   * - DR3
+     - The return time read by a measure on the last crossing returns the leading edge, or fails
+       and voids the run, so the tenfold Ikrum cut is never caught.
+     - high
+     - The step testbench finds the last sample outside the ±5 % band from the vectors and prints
+       the run length when the output never comes back.
+     - tests/test_step_measure.py runs the testbench's control block on decks in tests/cases: a
+       40 us tail prints 3000 ns, an 8 % undershoot is timed at its own last crossing (655 ns), a
+       triangle gives its known edges, and a flat output cannot pass. The ikrum_mirror_cut fault
+       in signoff/csa.toml.
+   * - DR4
+     - The table loop resets the temperature to 27 °C, and the tables pass every shape check while
+       wrong.
+     - high
+     - option temp is set after every reset, and each sweep checks the temperature ngspice reports.
+     - Comes with the tables issue: one point per temperature against a .temp deck within 0.5 %,
+       and a planted patch that moves option temp before the reset.
+   * - DR5
+     - xschem without the kit's rcfile and -o drops the sky130 symbols or comments out the top
+       subcircuit, and its first line holds an absolute path.
+     - high
+     - make netlist uses the kit's xschemrc, lvs_netlist and -o, fails on IS MISSING or a missing
+       .subckt csa, and rewrites the first line as a generator line.
+     - tests/test_netlist.py netlists in two folders at different paths and compares the files;
+       .ci/run makes the netlist again and compares it with the committed one; signoff's lvs and
+       rebuilt checks.
+   * - DR6
+     - CI over its 60 minutes with 63 corner points per row.
+     - high
+     - 13 explicit corners; short testbenches; the full crossing sweep outside CI.
+     - .ci/run prints every stage's time and the total; the CI time is recorded in the README.
+   * - DR7
+     - Run folders without the kit's ngspice initialisation give a 13 % different current for a
+       two-finger device; opcheck by name fails on extracted netlists.
+     - medium
+     - The tool writes the initialisation into every run folder and reads nothing from HOME.
+       opcheck matches extracted devices by type and nets.
+     - The testbench harness of tests/benchrun.py already writes it. The two-finger test comes with
+       the tables issue and the case netlists with the opcheck part of the sizing issue.
+   * - DR8
+     - Noise at every table point costs an hour and a half.
+     - medium
+     - Noise on a coarse subgrid, stored as its own table.
+     - Comes with the tables issue: time make tables, and one noise point against a fresh .noise
+       deck.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - case
+     - failing case
+     - fix
+     - test or run
+   * - C1
+     - No load is defined on out, so a block can pass every row and be too slow with its next
+       stage connected.
+     - The largest load of the next stage and its wiring is stated as 50 fF on out. Every
+       testbench places it, and the sizing tool's choices.toml must carry it when it is written.
+     - The four testbenches in benches/csa. The worst rise time with the load is in the README.
+   * - C2
+     - make corners was planned with the shortest testbench only, which measures no peak, rise,
+       return or ENC, so a crossing outside the 13 corners that misses a row goes unseen.
+     - make corners must run the step, noise and loop testbenches at all 135 crossings and hold
+       every binding row there.
+     - Not built yet. It stays open as cobsizer:corners in signoff/pending.
+   * - C3
+     - The bandgap is held to a window predicted before layout, and a CSA that passes at one exact
+       Ikrum can fail with the bandgap's resistor corner.
+     - The extracted CSA is run at Ikrum 15 % low and 15 % high at every corner, and the bandgap
+       must hold its output within that range.
+     - The rows return_time_ikrum_low and peak_output_ikrum_high of signoff/csa.toml. The bandgap
+       part stays open as cobsizer:bandgap:ikrum.

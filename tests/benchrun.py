@@ -1,0 +1,49 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def control_block(bench):
+    text = (ROOT / bench).read_text()
+    start = text.index(".control")
+    end = text.index(".endc") + len(".endc")
+    return text[start:end]
+
+
+def run_case(case, bench, folder):
+    """Run a case circuit under the control block of a bench; return the printed figures."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    deck = (ROOT / case).read_text() + "\n" + control_block(bench) + "\n.end\n"
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return result, figures
+
+
+def run_bench_on_cell(bench, cell, folder, vdd=1.8):
+    """Run a whole bench with a cell of tests/cases in place of the CSA; return the printed figures."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    title, _, body = (ROOT / bench).read_text().partition("\n")
+    deck = f"{title}\n.param vdd={vdd}\n{(ROOT / cell).read_text()}\n{body}"
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return result, figures

@@ -1,0 +1,3 @@
+.subckt csa in out vdd vss ikrum ibias
+XM1 fold in vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=4 m=1
+.ends

@@ -1,0 +1,59 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from cobsizer.layout_params import tcl_dict
+from cobsizer.spice import NetlistError, parse_subckt
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def cli(*args):
+    return subprocess.run([sys.executable, "-m", "cobsizer.cli", *args], cwd=ROOT, capture_output=True, text=True)
+
+
+def test_design_netlist_gives_every_device():
+    text = (ROOT / "designs/csa/csa.spice").read_text()
+    ports, devices = parse_subckt(text, "csa")
+    assert ports == ["in", "out", "vdd", "vss", "ikrum", "ibias"]
+    names = {device.name for device in devices}
+    assert {"M1", "M10", "M11", "M12", "M13", "Cf"} <= names
+    cf = next(device for device in devices if device.name == "Cf")
+    assert cf.nets == ["in", "out"]
+
+
+def test_finger_width_and_nets():
+    text = (CASES / "netlist_continued.spice").read_text()
+    out = tcl_dict(text, "csa")
+    assert "M1 {type nfet w 24 l 0.5 nf 4 finger_w 6 d fold g in s vss b vss}" in out
+    assert "Cf {type mim w 2.086 l 2.086 top in bottom out}" in out
+
+
+@pytest.mark.parametrize("case, words", [
+    ("netlist_garbled.spice", "not a number"),
+    ("netlist_mult.spice", "repeat the instance"),
+    ("netlist_other_model.spice", "not a device"),
+    ("netlist_three_nets.spice", "needs 4 nets"),
+    ("netlist_no_ends.spice", "no .ends"),
+])
+def test_bad_netlists_fail_with_one_line(case, words):
+    result = cli("layout-params", str(CASES / case))
+    assert result.returncode != 0
+    assert words in result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert result.stdout == ""
+
+
+def test_missing_cell_and_missing_file():
+    result = cli("layout-params", str(CASES / "netlist_continued.spice"), "--cell", "nokit")
+    assert result.returncode != 0 and "no .subckt nokit" in result.stderr
+    result = cli("layout-params", str(CASES / "no_such_file.spice"))
+    assert result.returncode != 0 and "cannot read" in result.stderr
+
+
+def test_units_are_read():
+    with pytest.raises(NetlistError):
+        parse_subckt(".subckt csa a\nXM1 a a a a sky130_fd_pr__nfet_01v8 L=1u W=1\n.ends\n", "csa")
