@@ -2,9 +2,9 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout signoff test clean
+.PHONY: all netlist layout views signoff test corners clean
 
-all: netlist layout signoff
+all: netlist layout views signoff
 
 # NETLIST
 netlist: designs/csa/csa.spice
@@ -28,18 +28,51 @@ designs/csa/csa.spice: designs/csa/csa.sch designs/csa/csa.sym
 # LAYOUT
 layout: build/gds/csa.gds
 
+LAYOUT_DIR := build/layout
+
+# The script sets the exit status itself, because a batch run of Magic ends with 0 after an error.
 build/gds/csa.gds: designs/csa/layout/csa.tcl designs/csa/csa.spice
-	@echo "layout rule comes with the layout script"
+	@mkdir -p $(LAYOUT_DIR) build/gds
+	cobsizer layout-params designs/csa/csa.spice > $(LAYOUT_DIR)/csa_params.tcl.tmp
+	@mv $(LAYOUT_DIR)/csa_params.tcl.tmp $(LAYOUT_DIR)/csa_params.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) designs/csa/layout/csa.tcl \
+	  < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 || { tail -n 5 $(LAYOUT_DIR)/magic.log >&2; exit 1; }
+	@grep -E '^layout: (cell|wrote)' $(LAYOUT_DIR)/magic.log
+
+# VIEWS
+views: build/lef/csa.lef
+
+build/lef/csa.lef: build/gds/csa.gds designs/csa/layout/lef.tcl
+	@mkdir -p build/lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) designs/csa/layout/lef.tcl \
+	  < /dev/null > $(LAYOUT_DIR)/lef.log 2>&1 || { tail -n 5 $(LAYOUT_DIR)/lef.log >&2; exit 1; }
 
 # SIGN-OFF
-signoff: layout
+signoff: layout views
 	signoff run signoff/csa.toml
 
-test: layout
+test: layout views
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/csa.toml; status=$$?; \
 	echo "OPEN ITEMS (signoff/pending)"; grep -vE '^\s*(#|$$)' signoff/pending || true; \
 	exit $$status
+
+# CORNERS
+# Every crossing of process, passive corner, supply and temperature, run outside CI on the
+# extracted netlist once the layout exists.
+CROSSINGS := build/corners/crossings.toml
+
+corners: layout
+	@mkdir -p build/corners
+	cobsizer crossings signoff/csa.limits.toml > $(CROSSINGS)
+	@for bench in step noise loop; do \
+	  signoff sim $(CROSSINGS) $$bench --samples 0 > build/corners/$$bench.txt 2>&1 || exit 1; \
+	  table=build/signoff/csa-crossings.sim.$$bench/spec/table.md; \
+	  test -s $$table || { echo "corners: no table from the $$bench testbench" >&2; exit 1; }; \
+	  grep -h '^row' build/corners/$$bench.txt; \
+	done
+	@if grep -h 'missed\|not measured' build/signoff/csa-crossings.sim.*/spec/table.md | grep -v '(stretch)'; then \
+	  echo "corners: a binding row is missed at a crossing" >&2; exit 1; fi
 
 clean:
 	rm -rf build
