@@ -2,26 +2,29 @@ set parameter_file build/layout/csa_params.tcl
 set gds_file build/gds/csa.gds
 
 # PLACEMENT
-# Rows run from the bottom up. A "room" slot is left empty with the width of
-# the device named after it, for parts that are added later. M3 and M2 sit
-# above M1 so that fold stays short, and the filter capacitors on kg, pbias
-# and nbias take the top row, away from in and out.
-set rows {
-    {M1 Cf M12 room:M10 room:M10 M10 M11 room:M11 room:M11 M16}
-    {M3 M2}
-    {M4 M15 M14 M7 M8 M9}
-    {M5 M6 M17 M19}
-    {M13 M18 M20}
+# M1, M2, M3, M4, Cf, the pair M10 and M11, and M12 form the core, which is
+# placed by the procedures under CORE. The other devices stand in rows below
+# and above the core, listed from the core outwards, so that the filter
+# capacitors M13, M18 and M20 take the outermost rows. A "room" slot is left
+# empty with the width of the device named after it.
+set rows_below {
+    {M14 M16 M15}
+    {M13}
+}
+set rows_above {
+    {M8 M9 M7 M6 M5}
+    {M17 M19}
+    {M18 M20}
 }
 
-# The drain strap of these devices leaves on the right, which keeps the input
-# short.
-set strap_right {M12}
+# The pair keeps a slot for a dummy at each end and two slots for the second
+# halves of an ABBA split.
+set pair_slots {room:M10 M10 M11 room:M11 room:M11 room:M11}
 
 # Tracks in each channel from the bottom up, and the order in which risers
 # are given a place. Nets that are not listed follow in the order found.
-set track_order {in vss out fold ks vref ikrum ibias pdiode vdd kg pbias nbias}
-set riser_order {fold out ks vref ikrum ibias pdiode vdd vss kg pbias nbias}
+set track_order {vss ks kg ikrum vref ibias pdiode vdd pbias nbias}
+set riser_order {vss vdd kg pbias nbias vref ikrum ibias pdiode ks}
 
 # DIMENSIONS
 # Lengths are in Magic internal units of 5 nm.
@@ -47,7 +50,15 @@ set riser_offset [um 0.6]
 set track_length [um 0.8]
 set channel_margin [um 0.6]
 set row_margin [um 0.8]
-set mim_tab [um 0.8]
+set input_room [um 1.5]
+set plate_lift [um 1.5]
+set plate_contact [um 0.2]
+set stub_space [um 0.14]
+set li_half [um 0.085]
+
+# Cf's top plate contact covers this share of the plate, on the side away
+# from the bottom plate contact, which keeps the plates' fringe small.
+set mim_coverage +30
 
 # DRAWING PRIMITIVES
 proc paint_box {layer x1 y1 x2 y2} {
@@ -86,6 +97,25 @@ proc via3_at {x y} {
     paint_centred m4 $x $y 40 40
 }
 
+# A metal2 to metal4 stack, its metal3 island grown to the minimum area.
+proc stack_at {x y} {
+    via2_at $x $y
+    via3_at $x $y
+    paint_centred m3 $x $y 50 50
+}
+
+# metal2 runs
+proc strap_m2 {x1 x2 y} {
+    global pad_half
+    paint_box m2 [expr {min($x1, $x2) - $pad_half}] [expr {$y - $pad_half}] \
+        [expr {max($x1, $x2) + $pad_half}] [expr {$y + $pad_half}]
+}
+
+proc riser_m2 {x y1 y2} {
+    global stub_half
+    paint_box m2 [expr {$x - $stub_half}] $y1 [expr {$x + $stub_half}] $y2
+}
+
 # MEASUREMENT
 # Chunks of one layer met along a horizontal line through the loaded cell,
 # from left to right.
@@ -118,159 +148,440 @@ proc layer_bbox {layer} {
     return $area
 }
 
-proc measure_mos {cell} {
+# Magic keeps a column of contacts as one area, so a chunk on the row of
+# contacts away from the gates spans the whole column. A bare cell has
+# metal contacts on its gates only, and its columns are the diffusion
+# contact strips met across the middle of the ring.
+proc measure_mos {cell type gate_side bare} {
     load $cell
     select top cell
     set bbox [box values]
     set ring [property FIXED_BBOX]
-    set contacts [layer_bbox mcon]
-    lassign $contacts x1 y1 x2 y2
-    set columns [chunks_along mcon [expr {$y1 + 2}] $x1 $x2]
-    set gates [chunks_along mcon [expr {$y2 - 2}] $x1 $x2]
-    return [dict create bbox $bbox ring $ring columns $columns gates $gates]
+    lassign [layer_bbox mcon] x1 y1 x2 y2
+    if {$bare} {
+        set gates [chunks_along mcon [expr {($y1 + $y2) / 2}] $x1 $x2]
+        lassign $ring rx1 ry1 rx2 ry2
+        set strip [expr {$type eq "nfet" ? "ndiffc" : "pdiffc"}]
+        set columns [chunks_along $strip [expr {($ry1 + $ry2) / 2}] $rx1 $rx2]
+    } else {
+        set low [chunks_along mcon [expr {$y1 + 2}] $x1 $x2]
+        set high [chunks_along mcon [expr {$y2 - 2}] $x1 $x2]
+        if {$gate_side eq "top"} {
+            set columns $low
+            set gates $high
+        } else {
+            set columns $high
+            set gates $low
+        }
+    }
+    return [dict create bbox $bbox ring $ring columns $columns gates $gates \
+        gate_side $gate_side bare $bare]
 }
 
 proc measure_mim {cell} {
     load $cell
     select top cell
     set bbox [box values]
-    return [dict create bbox $bbox top [layer_bbox mimcc] plate [layer_bbox m3]]
+    return [dict create bbox $bbox top [layer_bbox mimcc] capacitor [layer_bbox mimcap] plate [layer_bbox m3]]
+}
+
+# DEVICE CELLS
+# One generated cell for each set of parameters. The generator's w is the
+# finger width.
+proc mos_cell {type finger_w l nf gate_side bare} {
+    global cells
+    if {$gate_side eq "top"} {
+        set contacts {topc 1 botc 0}
+    } else {
+        set contacts {topc 0 botc 1}
+    }
+    set arguments [list w $finger_w l $l nf $nf guard 1 {*}$contacts]
+    if {$bare} {lappend arguments viasrc 0 viadrn 0}
+    set key "$type $arguments"
+    if {![dict exists $cells $key]} {
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 {*}$arguments]
+        set shape [measure_mos $cell $type $gate_side $bare]
+        set columns [llength [dict get $shape columns]]
+        set gates [llength [dict get $shape gates]]
+        if {$columns != $nf + 1 || $gates != $nf} {
+            error "$type w $finger_w l $l nf $nf: found $columns contact columns and\
+                $gates gate contacts in a row"
+        }
+        dict set cells $key [list $cell $shape]
+    }
+    return [dict get $cells $key]
+}
+
+proc mim_cell {w l} {
+    global cells mim_coverage
+    set key "mim $w $l"
+    if {![dict exists $cells $key]} {
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l ccov $mim_coverage]
+        dict set cells $key [list $cell [measure_mim $cell]]
+    }
+    return [dict get $cells $key]
+}
+
+proc device_cell {device {gate_side top} {bare 0} {nf ""}} {
+    if {[dict get $device type] eq "mim"} {
+        return [mim_cell [dict get $device w] [dict get $device l]]
+    }
+    if {$nf eq ""} {set nf [dict get $device nf]}
+    return [mos_cell [dict get $device type] [dict get $device finger_w] \
+        [dict get $device l] $nf $gate_side $bare]
+}
+
+proc place_cell {name cell ox oy {orientation ""}} {
+    if {$orientation eq ""} {
+        set instance [getcell $cell child 0 0 parent $ox $oy]
+    } else {
+        set instance [getcell $cell $orientation child 0 0 parent $ox $oy]
+    }
+    select cell $instance
+    identify $name
+    select clear
+}
+
+proc report_place {name where x y} {
+    puts [format "layout: %s placed in %s at x %.2f um, y %.2f um" $name $where \
+        [expr {$x / 200.0}] [expr {$y / 200.0}]]
+}
+
+# MOS FRAMES
+# The ring, the contact columns and the gate row of a placed MOS cell. The
+# ends of a column with metal are taken a little inside the generated
+# metal1.
+proc mos_frame {shape ox oy} {
+    global contact_overhang
+    lassign [dict get $shape ring] x1 y1 x2 y2
+    set gates [dict get $shape gates]
+    set bare [dict get $shape bare]
+    set reach [expr {$bare ? 0 : $contact_overhang}]
+    set columns {}
+    foreach column [dict get $shape columns] {
+        lassign $column cx1 cy1 cx2 cy2
+        lappend columns [list [expr {$ox + ($cx1 + $cx2) / 2}] \
+            [expr {$oy + $cy1 - $reach}] [expr {$oy + $cy2 + $reach}]]
+    }
+    return [dict create \
+        ring [list [expr {$ox + $x1}] [expr {$oy + $y1}] [expr {$ox + $x2}] [expr {$oy + $y2}]] \
+        columns $columns \
+        bare $bare \
+        gate_side [dict get $shape gate_side] \
+        gate_y [expr {$oy + ([lindex $gates 0 1] + [lindex $gates 0 3]) / 2}] \
+        gate_left [expr {$ox + [lindex $gates 0 0] - $contact_overhang}] \
+        gate_right [expr {$ox + [lindex $gates end 2] + $contact_overhang}]]
+}
+
+proc ring_edge {frame side} {
+    lassign [dict get $frame ring] x1 y1 x2 y2
+    return [dict get [dict create left $x1 bottom $y1 right $x2 top $y2] $side]
+}
+
+# The drain takes the columns of the parity that has fewer of them, which
+# keeps the drain diffusion small.
+proc column_nets {device frame} {
+    set count [llength [dict get $frame columns]]
+    set drain_parity [expr {($count / 2) < (($count + 1) / 2) ? 1 : 0}]
+    set nets {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend nets [dict get $device [expr {$index % 2 == $drain_parity ? "d" : "s"}]]
+    }
+    return $nets
+}
+
+proc columns_of {frame nets net} {
+    set found {}
+    foreach column [dict get $frame columns] column_net $nets {
+        if {$column_net eq $net} {lappend found $column}
+    }
+    return $found
+}
+
+# strap side, away from the gate row
+proc strap_side {frame} {
+    return [expr {[dict get $frame gate_side] eq "top" ? "bottom" : "top"}]
+}
+
+# A bare column is tied to the ring in local interconnect.
+proc tie_to_ring {frame column} {
+    global column_half li_half
+    lassign $column x low high
+    if {[strap_side $frame] eq "bottom"} {
+        set ring_y [ring_edge $frame bottom]
+        set end $low
+    } else {
+        set ring_y [ring_edge $frame top]
+        set end $high
+    }
+    if {[dict get $frame bare]} {
+        paint_box li [expr {$x - $li_half}] $ring_y [expr {$x + $li_half}] $end
+    } else {
+        paint_box m1 [expr {$x - $column_half}] $ring_y [expr {$x + $column_half}] $end
+        mcon_at $x $ring_y
+    }
+}
+
+# Where a column is taken up to metal1. A bare column gets a contact at its
+# end, kept clear of the gate contacts.
+proc column_contact {frame column side} {
+    global pad_half li_half
+    lassign $column x low high
+    if {![dict get $frame bare]} {
+        return [expr {$side eq "bottom" ? $low : $high}]
+    }
+    set inset [expr {$side eq [dict get $frame gate_side] ? $pad_half : $li_half}]
+    set y [expr {$side eq "bottom" ? $low + $inset : $high - $inset}]
+    mcon_at $x $y
+    return $y
+}
+
+# A column joins a strap at height y through the ring on the strap side,
+# in metal1 only when the strap is a metal1 wire.
+proc drop_to {frame column y {via 1}} {
+    global column_half
+    set end [column_contact $frame $column [strap_side $frame]]
+    set x [lindex $column 0]
+    paint_box m1 [expr {$x - $column_half}] $y [expr {$x + $column_half}] $end
+    if {$via} {via1_at $x $y}
+}
+
+# A column leaves through the gate row in metal2 and runs on to height y.
+proc rise_to {frame column y} {
+    global contact_overhang
+    lassign $column x low high
+    set side [dict get $frame gate_side]
+    set start [column_contact $frame $column $side]
+    if {![dict get $frame bare]} {
+        set start [expr {$side eq "top" ? $start - $contact_overhang : $start + $contact_overhang}]
+    }
+    via1_at $x $start
+    riser_m2 $x $start $y
+}
+
+proc gate_bar {frame} {
+    global column_half
+    set y [dict get $frame gate_y]
+    paint_box m1 [dict get $frame gate_left] [expr {$y - $column_half}] \
+        [dict get $frame gate_right] [expr {$y + $column_half}]
+}
+
+proc gate_via {frame {side right}} {
+    global pad_half
+    if {$side eq "right"} {
+        set x [expr {[dict get $frame gate_right] - $pad_half}]
+    } else {
+        set x [expr {[dict get $frame gate_left] + $pad_half}]
+    }
+    set y [dict get $frame gate_y]
+    via1_at $x $y
+    return [list $x $y]
+}
+
+# gate bar carried out past the ring
+proc gate_exit {frame side} {
+    global column_half pin_outside
+    set y [dict get $frame gate_y]
+    if {$side eq "left"} {
+        set x [expr {[ring_edge $frame left] - $pin_outside}]
+        paint_box m1 $x [expr {$y - $column_half}] [dict get $frame gate_left] [expr {$y + $column_half}]
+    } else {
+        set x [expr {[ring_edge $frame right] + $pin_outside}]
+        paint_box m1 [dict get $frame gate_right] [expr {$y - $column_half}] $x [expr {$y + $column_half}]
+    }
+    return [list $x $y]
+}
+
+proc body_tap {x y} {
+    mcon_at $x $y
+    via1_at $x $y
 }
 
 # TERMINAL STRAPS
 # Column nets that need a metal2 strap, drain first. A net on the body is
-# tied to the ring instead, unless the device was drawn without one.
-proc strap_nets {device shape} {
+# tied to the ring instead.
+proc strap_nets {device} {
     set nets {}
     foreach terminal {d s} {
         set net [dict get $device $terminal]
-        if {[dict get $shape ring] ne "" && $net eq [dict get $device b]} continue
+        if {$net eq [dict get $device b]} continue
         if {$net ni $nets} {lappend nets $net}
     }
     return $nets
 }
 
-# The gate is joined in metal1 along its contacts and the body is taken from
-# the top of the ring. Straps run under the ring and leave beside it. Each pin
-# is a point from which a metal2 stub runs up to the channel.
-proc mos_pins {name device shape ox oy} {
-    global pin_outside body_inset strap_drop strap_pitch strap_right
-    global column_half contact_overhang pad_half
-    set ring [dict get $shape ring]
-    if {$ring eq ""} {
-        lassign [dict get $shape bbox] rx1 ry1 rx2 ry2
-    } else {
-        lassign $ring rx1 ry1 rx2 ry2
+# Straps run under the ring, the first leaving on the left and the second
+# on the right. Each pin is a point from which a metal2 stub runs on to a
+# channel. A net already wired in metal1 at the strap's height only gets its
+# columns dropped to it.
+proc mos_straps {device frame {wired {}}} {
+    global strap_drop strap_pitch pin_outside
+    set nets [column_nets $device $frame]
+    set straps [strap_nets $device]
+    foreach column [dict get $frame columns] net $nets {
+        if {$net ni $straps} {tie_to_ring $frame $column}
     }
-    set columns [dict get $shape columns]
-    set gates [dict get $shape gates]
-    set nf [dict get $device nf]
-    if {[llength $columns] != $nf + 1 || [llength $gates] != $nf} {
-        error "device $name: found [llength $columns] contact columns and\
-            [llength $gates] gate contacts for nf $nf"
-    }
-    set column_bottom [expr {$oy + [lindex $columns 0 1] - $contact_overhang}]
-    set ring_y [expr {$oy + $ry1}]
-    set straps [strap_nets $device $shape]
-
-    # columns
-    set column_nets {}
+    set ring_y [ring_edge $frame bottom]
+    set pins {}
     set index 0
-    foreach column $columns {
-        set net [dict get $device [expr {$index % 2 == 0 ? "d" : "s"}]]
-        set x [expr {$ox + ([lindex $column 0] + [lindex $column 2]) / 2}]
-        lappend column_nets [list $x $net]
+    foreach net $straps {
+        set y [expr {$ring_y - $strap_drop - $index * $strap_pitch}]
+        if {$net in $wired} {
+            foreach column [columns_of $frame $nets $net] {
+                drop_to $frame $column $y 0
+            }
+            incr index
+            continue
+        }
+        if {$index == 0} {
+            set exit [expr {[ring_edge $frame left] - $pin_outside}]
+        } else {
+            set exit [expr {[ring_edge $frame right] + $pin_outside}]
+        }
+        set xs [list $exit]
+        foreach column [columns_of $frame $nets $net] {
+            drop_to $frame $column $y
+            lappend xs [lindex $column 0]
+        }
+        strap_m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y
+        lappend pins [list $net $exit $y m2]
         incr index
     }
-
-    # ties to the ring
-    foreach entry $column_nets {
-        lassign $entry x net
-        if {$net ni $straps} {
-            paint_box m1 [expr {$x - $column_half}] $ring_y [expr {$x + $column_half}] $column_bottom
-            mcon_at $x $ring_y
-        }
-    }
-
-    # straps
-    set sides [expr {$name in $strap_right ? {right left} : {left right}}]
-    set pins {}
-    set strap_index 0
-    foreach net $straps {
-        set y [expr {$ring_y - $strap_drop - $strap_index * $strap_pitch}]
-        if {[lindex $sides $strap_index] eq "left"} {
-            set xs [list [expr {$ox + $rx1 - $pin_outside}]]
-        } else {
-            set xs [list [expr {$ox + $rx2 + $pin_outside}]]
-        }
-        foreach entry $column_nets {
-            lassign $entry x column_net
-            if {$column_net ne $net} continue
-            paint_box m1 [expr {$x - $column_half}] $y [expr {$x + $column_half}] $column_bottom
-            via1_at $x $y
-            lappend xs $x
-        }
-        paint_box m2 [expr {[tcl::mathfunc::min {*}$xs] - $pad_half}] [expr {$y - $pad_half}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + $pad_half}] [expr {$y + $pad_half}]
-        lappend pins [list $net [lindex $xs 0] $y m2]
-        incr strap_index
-    }
-
-    # gate bar
-    set gate_y [expr {$oy + ([lindex $gates 0 1] + [lindex $gates 0 3]) / 2}]
-    set gate_left [expr {$ox + [lindex $gates 0 0] - $contact_overhang}]
-    set gate_right [expr {$ox + [lindex $gates end 2] + $contact_overhang}]
-    paint_box m1 $gate_left [expr {$gate_y - $column_half}] $gate_right [expr {$gate_y + $column_half}]
-    set gate_x [expr {$gate_right - $pad_half}]
-    via1_at $gate_x $gate_y
-    lappend pins [list [dict get $device g] $gate_x $gate_y m2]
-
-    # body tap
-    if {$ring ne ""} {
-        set body_x [expr {$ox + $rx1 + $body_inset}]
-        set body_y [expr {$oy + $ry2}]
-        mcon_at $body_x $body_y
-        via1_at $body_x $body_y
-        lappend pins [list [dict get $device b] $body_x $body_y m2]
-    }
     return $pins
+}
+
+# A row device: straps below, the gate via at the right end of the bar and
+# the body taken from the top left of the ring.
+proc mos_pins {device shape ox oy} {
+    global body_inset
+    set frame [mos_frame $shape $ox $oy]
+    set pins [mos_straps $device $frame]
+    gate_bar $frame
+    lappend pins [list [dict get $device g] {*}[gate_via $frame] m2]
+    set body_x [expr {[ring_edge $frame left] + $body_inset}]
+    set body_y [ring_edge $frame top]
+    body_tap $body_x $body_y
+    lappend pins [list [dict get $device b] $body_x $body_y m2]
+    return $pins
+}
+
+proc pin_nets {device} {
+    return [concat [strap_nets $device] [dict get $device g] [dict get $device b]]
 }
 
 # Straps hang below the ring, so a MOS cell takes more room than its box.
 proc footprint {device shape} {
     global strap_drop strap_pitch riser_half
     lassign [dict get $shape bbox] x1 y1 x2 y2
-    if {[dict get $device type] eq "mim"} {return [list $x1 $y1 $x2 $y2]}
-    set count [llength [strap_nets $device $shape]]
+    set count [llength [strap_nets $device]]
     if {$count > 0} {
-        set ring [dict get $shape ring]
-        set bottom [expr {$ring eq "" ? $y1 : [lindex $ring 1]}]
-        set low [expr {$bottom - $strap_drop - ($count - 1) * $strap_pitch - $riser_half}]
+        set low [expr {[lindex [dict get $shape ring] 1] - $strap_drop - ($count - 1) * $strap_pitch - $riser_half}]
         set y1 [expr {min($y1, $low)}]
     }
     return [list $x1 $y1 $x2 $y2]
 }
 
-# The top plate is taken straight up in metal4. The bottom plate gets a
-# metal3 tab on its right side and leaves through metal2 like a MOS pin.
-proc mim_pins {name device shape ox oy} {
-    global mim_tab riser_half
-    lassign [dict get $shape top] tx1 ty1 tx2 ty2
-    lassign [dict get $shape plate] px1 py1 px2 py2
-    set top_x [expr {$ox + ($tx1 + $tx2) / 2}]
-    set top_y [expr {$oy + ($ty1 + $ty2) / 2}]
-    set plate_y [expr {$oy + ($py1 + $py2) / 2}]
-    set tab_end [expr {$ox + $px2 + $mim_tab}]
-    set bottom_x [expr {$tab_end - $riser_half}]
+# ROWS
+# Cells hang from the top of the row, so that the stubs of the shorter ones
+# stay short.
+proc row_height {row} {
+    global devices
+    set height 0
+    foreach slot $row {
+        set device [dict get $devices [lindex [split $slot :] end]]
+        lassign [footprint $device [lindex [device_cell $device] 1]] bx1 by1 bx2 by2
+        set height [expr {max($height, $by2 - $by1)}]
+    }
+    return $height
+}
 
-    # bottom plate tab
-    paint_box m3 [expr {$ox + $px2 - $riser_half}] [expr {$plate_y - $riser_half}] \
-        $tab_end [expr {$plate_y + $riser_half}]
-    via2_at $bottom_x $plate_y
+proc place_row {row row_top where} {
+    global devices row_margin device_gap
+    set x $row_margin
+    set pins {}
+    foreach slot $row {
+        set name [lindex [split $slot :] end]
+        set device [dict get $devices $name]
+        lassign [device_cell $device] cell shape
+        lassign [footprint $device $shape] bx1 by1 bx2 by2
+        set ox [expr {$x - $bx1}]
+        set oy [expr {$row_top - $by2}]
+        if {![string match room:* $slot]} {
+            place_cell $name $cell $ox $oy
+            report_place $name $where [expr {$ox + $bx1}] [expr {$oy + $by1}]
+            lappend pins {*}[mos_pins $device $shape $ox $oy]
+        }
+        set x [expr {$x + $bx2 - $bx1 + $device_gap}]
+    }
+    return [list $pins [expr {$row_top - [row_height $row]}]]
+}
 
-    return [list \
-        [list [dict get $device top] $top_x $top_y m4] \
-        [list [dict get $device bottom] $bottom_x $plate_y m2]]
+proc row_nets {row} {
+    global devices
+    set nets {}
+    foreach slot $row {
+        if {[string match room:* $slot]} continue
+        foreach net [pin_nets [dict get $devices $slot]] {
+            if {$net ni $nets} {lappend nets $net}
+        }
+    }
+    return $nets
+}
+
+# CHANNELS
+# One metal3 track per net. Pins below the channel reach it with a metal2
+# stub from below, pins above it from above, and metal4 pins with a metal4
+# stub.
+proc channel_order {nets} {
+    global track_order
+    set ordered {}
+    foreach net [concat $track_order $nets] {
+        if {$net in $nets && $net ni $ordered} {lappend ordered $net}
+    }
+    return $ordered
+}
+
+proc build_channel {pins channel_bottom} {
+    global track_pitch riser_half stub_half pad_half stub_space obstacles
+    set nets {}
+    foreach pin $pins {
+        set net [lindex $pin 0]
+        if {$net ni $nets} {lappend nets $net}
+    }
+    set tracks {}
+    set index 0
+    foreach net [channel_order $nets] {
+        dict set tracks $net [list [expr {$channel_bottom + $track_pitch / 2 + $index * $track_pitch}]]
+        incr index
+    }
+
+    set stubs {}
+    foreach pin $pins {
+        lassign $pin net px py layer
+        set ty [lindex [dict get $tracks $net] 0]
+        if {$layer eq "m4"} {
+            set stub [list [expr {$px - $riser_half}] [expr {min($py, $ty) - $riser_half}] \
+                [expr {$px + $riser_half}] [expr {max($py, $ty) + $riser_half}]]
+            paint_box m4 {*}$stub
+            via3_at $px $ty
+            lappend obstacles $stub
+        } else {
+            set reach [expr {$py < $ty ? -$pad_half : $pad_half}]
+            set stub [list $net $px [expr {min($py + $reach, $ty)}] [expr {max($py + $reach, $ty)}]]
+            foreach other $stubs {
+                lassign $other other_net ox oy1 oy2
+                if {$other_net ne $net && abs($ox - $px) < $stub_half + $pad_half + $stub_space
+                        && [lindex $stub 3] > $oy1 && [lindex $stub 2] < $oy2} {
+                    error "stubs of $net and $other_net meet near x [expr {$px / 200.0}] um"
+                }
+            }
+            lappend stubs $stub
+            riser_m2 $px [expr {$py + $reach}] $ty
+            via2_at $px $ty
+        }
+        dict lappend tracks $net $px
+    }
+    return [list $tracks [expr {$channel_bottom + $index * $track_pitch}]]
 }
 
 # RISER PLACES
@@ -287,144 +598,388 @@ proc riser_is_free {x y1 y2 obstacles} {
     return 1
 }
 
+# CORE
+# M2 is drawn in two halves, the lower one mirrored, around one drain strap,
+# the spine, which M3 joins from above and M1 from below. LVS merges the
+# parallel halves. The input runs in one metal1 wire at the height of M1's
+# gate row and the output in one metal2 bus at the top of Cf, with Cf and the
+# pair standing between them, M12 under the wire and M4 over the bus.
+proc build_core {} {
+    global devices pair_slots row_margin device_gap strap_drop pad_half column_half
+    global body_inset input_room plate_lift plate_contact riser_half
+
+    foreach name {M1 M2 M3 M4 Cf M10 M11 M12} {
+        set $name [dict get $devices $name]
+    }
+    set fold [dict get $M2 d]
+    set in [dict get $M1 g]
+    set out [dict get $M3 d]
+    foreach {check message} [list \
+        [expr {[dict get $M1 d] eq $fold && [dict get $M3 s] eq $fold}] "M1, M2 and M3 do not share the fold node" \
+        [expr {[dict get $Cf top] eq $in && [dict get $M10 d] eq $in && [dict get $M12 d] eq $in}] "Cf, M10 and M12 are not on M1's gate" \
+        [expr {[dict get $Cf bottom] eq $out && [dict get $M4 d] eq $out && [dict get $M11 g] eq $out}] "Cf, M4 and M11 are not on M3's drain" \
+        [expr {[dict get $M2 s] eq [dict get $M2 b] && [dict get $M4 s] eq [dict get $M4 b]
+            && [dict get $M1 s] eq [dict get $M1 b] && [dict get $M12 s] eq [dict get $M12 b]}] "a source of M1, M2, M4 or M12 is not on its body" \
+        [expr {[dict get $M2 nf] >= 2}] "M2 has fewer than two fingers to split"] {
+        if {!$check} {error "core: $message"}
+    }
+    set up {}
+    set down {}
+    set spine_xs {}
+
+    # M2 HALVES
+    set upper_nf [expr {([dict get $M2 nf] + 1) / 2}]
+    set lower_nf [expr {[dict get $M2 nf] / 2}]
+    lassign [device_cell $M2 top 1 $upper_nf] upper_cell upper_shape
+    lassign [device_cell $M2 bottom 1 $lower_nf] lower_cell lower_shape
+    lassign [dict get $upper_shape bbox] ubx1 uby1 ubx2 uby2
+    lassign [dict get $upper_shape ring] urx1 ury1 urx2 ury2
+    lassign [dict get $lower_shape bbox] lbx1 lby1 lbx2 lby2
+    lassign [dict get $lower_shape ring] lrx1 lry1 lrx2 lry2
+    set upper_x [expr {$row_margin - $ubx1}]
+    set upper_y [expr {$strap_drop - $ury1}]
+    set lower_x [expr {$upper_x + $urx1 - $lrx1}]
+    set lower_y [expr {-$strap_drop - $lry2}]
+    place_cell M2_upper $upper_cell $upper_x $upper_y
+    place_cell M2_lower $lower_cell $lower_x $lower_y
+    report_place "M2 upper half" core [expr {$upper_x + $ubx1}] [expr {$upper_y + $uby1}]
+    report_place "M2 lower half" core [expr {$lower_x + $lbx1}] [expr {$lower_y + $lby1}]
+    set upper [mos_frame $upper_shape $upper_x $upper_y]
+    set lower [mos_frame $lower_shape $lower_x $lower_y]
+    foreach half [list $upper $lower] {
+        set nets [column_nets $M2 $half]
+        foreach column [dict get $half columns] net $nets {
+            if {$net eq $fold} {
+                drop_to $half $column 0
+                lappend spine_xs [lindex $column 0]
+            } else {
+                tie_to_ring $half $column
+            }
+        }
+        gate_bar $half
+    }
+    if {[dict get $M2 type] eq "pfet"} {
+        paint_box nwell [expr {$upper_x + $ubx1}] [expr {-$strap_drop}] \
+            [expr {min($upper_x + $ubx2, $lower_x + $lbx2)}] $strap_drop
+    }
+
+    # gate rows joined on the left
+    lassign [gate_exit $upper left] pbias_x pbias_y
+    set lower_gate_y [lindex [gate_exit $lower left] 1]
+    paint_box m1 [expr {$pbias_x - $pad_half}] $lower_gate_y [expr {$pbias_x + $pad_half}] $pbias_y
+    via1_at $pbias_x $pbias_y
+    lappend up [list [dict get $M2 g] $pbias_x $pbias_y m2]
+    set x [expr {[ring_edge $upper left] + $body_inset}]
+    body_tap $x [ring_edge $upper top]
+    lappend up [list [dict get $M2 b] $x [ring_edge $upper top] m2]
+    set x [expr {[ring_edge $lower left] + $body_inset}]
+    body_tap $x [ring_edge $lower bottom]
+    lappend down [list [dict get $M2 b] $x [ring_edge $lower bottom] m2]
+
+    # M3
+    # M3 shares the upper half's well. Its output column leaves across the
+    # fold column in metal2, and its gate is taken up at the left end, clear
+    # of the output bus.
+    lassign [device_cell $M3 top 1] cell shape
+    lassign [dict get $shape bbox] bx1 by1 bx2 by2
+    set ox [expr {$upper_x + $ubx2 - $bx1}]
+    set oy [expr {$strap_drop - [lindex [dict get $shape ring] 1]}]
+    place_cell M3 $cell $ox $oy
+    report_place M3 core [expr {$ox + $bx1}] [expr {$oy + $by1}]
+    set m3_right [expr {$ox + $bx2}]
+    set cascode [mos_frame $shape $ox $oy]
+    set cascode_nets [column_nets $M3 $cascode]
+    foreach column [columns_of $cascode $cascode_nets $fold] {
+        drop_to $cascode $column 0
+        lappend spine_xs [lindex $column 0]
+    }
+    gate_bar $cascode
+    lappend up [list [dict get $M3 g] {*}[gate_via $cascode left] m2]
+    set x [ring_edge $cascode left]
+    body_tap $x [ring_edge $cascode top]
+    lappend up [list [dict get $M3 b] $x [ring_edge $cascode top] m2]
+
+    # M1
+    # M1 keeps input_room of free space to the spine and to the lower half,
+    # for a guard ring. Its drain columns rise through the gate row to the
+    # spine, and the gate row is carried out to the right into the input wire.
+    lassign [device_cell $M1 top 1] cell shape
+    lassign [dict get $shape bbox] bx1 by1 bx2 by2
+    set ox [expr {$lower_x + $lbx2 + $input_room - $bx1}]
+    set oy [expr {-$input_room - [lindex [dict get $shape ring] 3]}]
+    place_cell M1 $cell $ox $oy
+    report_place M1 core [expr {$ox + $bx1}] [expr {$oy + $by1}]
+    set m1_right [expr {$ox + $bx2}]
+    set input [mos_frame $shape $ox $oy]
+    set input_nets [column_nets $M1 $input]
+    foreach column [dict get $input columns] net $input_nets {
+        if {$net eq $fold} {
+            rise_to $input $column 0
+            lappend spine_xs [lindex $column 0]
+        } else {
+            tie_to_ring $input $column
+        }
+    }
+    gate_bar $input
+    lassign [gate_exit $input right] in_x in_y
+    set in_xs [list $in_x]
+    set x [ring_edge $input left]
+    set y [ring_edge $input bottom]
+    body_tap $x $y
+    lappend down [list [dict get $M1 b] $x $y m2]
+
+    # SPINE
+    strap_m2 [tcl::mathfunc::min {*}$spine_xs] [tcl::mathfunc::max {*}$spine_xs] 0
+
+    # CF
+    # Cf is turned so that its top plate contact faces the input wire below
+    # and the bottom plate's free end faces the output bus above. The input
+    # reaches the top plate in metal4, which crosses the plate's margin only.
+    lassign [device_cell $Cf] cell shape
+    foreach item {bbox top capacitor plate} {
+        lassign [dict get $shape $item] x1 y1 x2 y2
+        set turned($item) [list [expr {-$y2}] $x1 [expr {-$y1}] $x2]
+    }
+    lassign $turned(bbox) bx1 by1 bx2 by2
+    set ox [expr {$m1_right + $device_gap - $bx1}]
+    set oy [expr {$in_y + $plate_lift - [lindex $turned(plate) 1]}]
+    place_cell Cf $cell $ox $oy 270
+    report_place Cf core [expr {$ox + $bx1}] [expr {$oy + $by1}]
+    set cf_left [expr {$ox + $bx1}]
+    set cf_right [expr {$ox + $bx2}]
+    lassign $turned(top) tx1 ty1 tx2 ty2
+    set x [expr {$ox + ($tx1 + $tx2) / 2}]
+    paint_box m4 [expr {$x - $riser_half}] [expr {$in_y - $riser_half}] \
+        [expr {$x + $riser_half}] [expr {$oy + $ty1 + $riser_half}]
+    stack_at $x $in_y
+    via1_at $x $in_y
+    lappend in_xs $x
+    set plate_x $x
+
+    # The output bus runs at the height of the plate's contact, or lower
+    # where a tall Cf would take it past the top of M3's output column.
+    lassign $turned(plate) px1 py1 px2 py2
+    set contact_y [expr {$oy + $py2 - $plate_contact}]
+    if {$contact_y < $oy + [lindex $turned(capacitor) 3] + $plate_contact} {
+        error "core: Cf leaves no room for a contact beside its capacitor"
+    }
+    set output_columns [columns_of $cascode $cascode_nets $out]
+    set out_y $contact_y
+    foreach column $output_columns {
+        set out_y [expr {min($out_y, [lindex $column 2] - $pad_half)}]
+    }
+    set x [expr {$ox + ($px1 + $px2) / 2}]
+    via2_at $x $contact_y
+    if {$contact_y != $out_y} {riser_m2 $x $out_y $contact_y}
+    set out_xs [list $x]
+
+    # PAIR
+    # The pair stands on the input wire. Its bodies are joined by a metal1
+    # rail along the top of the rings, which later dummies can share.
+    set x [expr {$cf_right + $device_gap}]
+    set pair {}
+    set rail_left $x
+    foreach slot $pair_slots {
+        set name [lindex [split $slot :] end]
+        set device [dict get $devices $name]
+        lassign [device_cell $device top] cell shape
+        lassign [dict get $shape bbox] bx1 by1 bx2 by2
+        set ox [expr {$x - $bx1}]
+        set oy [expr {$in_y + $strap_drop - [lindex [dict get $shape ring] 1]}]
+        if {![string match room:* $slot]} {
+            place_cell $name $cell $ox $oy
+            report_place $name core [expr {$ox + $bx1}] [expr {$oy + $by1}]
+            dict set pair $name [mos_frame $shape $ox $oy]
+        }
+        set rail_right [expr {$x + $bx2 - $bx1}]
+        set x [expr {$rail_right + $device_gap}]
+    }
+    foreach name {M10 M11} {
+        set frame [dict get $pair $name]
+        set device [dict get $devices $name]
+        foreach pin [mos_straps $device $frame [list $in]] {
+            if {[lindex $pin 0] ne $in} {lappend down $pin}
+        }
+        lappend in_xs {*}[lmap column [columns_of $frame [column_nets $device $frame] $in] {lindex $column 0}]
+        gate_bar $frame
+        lassign [gate_via $frame] gate_x gate_y
+        if {[dict get $device g] eq $out} {
+            if {[ring_edge $frame top] + $strap_drop > $out_y} {
+                error "core: $name reaches above the output bus"
+            }
+            riser_m2 $gate_x $gate_y $out_y
+            lappend out_xs $gate_x
+        } else {
+            stack_at $gate_x $gate_y
+            lappend up [list [dict get $device g] $gate_x $gate_y m4]
+        }
+        mcon_at [expr {[ring_edge $frame left] + $body_inset}] [ring_edge $frame top]
+        set rail_y [ring_edge $frame top]
+    }
+    paint_box m1 $rail_left [expr {$rail_y - $pad_half}] $rail_right [expr {$rail_y + $pad_half}]
+    via1_at [expr {$rail_right - $pad_half}] $rail_y
+    lappend down [list [dict get $M10 b] [expr {$rail_right - $pad_half}] $rail_y m2]
+
+    # M12
+    # M12 hangs mirrored under the input wire, its drain strap being the wire,
+    # with its first drain column under Cf's contact.
+    lassign [device_cell $M12 bottom 1] cell shape
+    lassign [dict get $shape bbox] bx1 by1 bx2 by2
+    set frame [mos_frame $shape 0 0]
+    set drain [lindex [columns_of $frame [column_nets $M12 $frame] $in] 0 0]
+    set ox [expr {max($plate_x - $drain, $m1_right + $input_room - $bx1)}]
+    set oy [expr {$in_y - $strap_drop - [lindex [dict get $shape ring] 3]}]
+    place_cell M12 $cell $ox $oy
+    report_place M12 core [expr {$ox + $bx1}] [expr {$oy + $by1}]
+    set leak [mos_frame $shape $ox $oy]
+    foreach column [dict get $leak columns] net [column_nets $M12 $leak] {
+        if {$net eq $in} {
+            drop_to $leak $column $in_y 0
+            lappend in_xs [lindex $column 0]
+        } else {
+            tie_to_ring $leak $column
+        }
+    }
+    gate_bar $leak
+    lappend down [list [dict get $M12 g] {*}[gate_via $leak] m2]
+    set x [expr {[ring_edge $leak left] + $body_inset}]
+    body_tap $x [ring_edge $leak bottom]
+    lappend down [list [dict get $M12 b] $x [ring_edge $leak bottom] m2]
+
+    # M4
+    # M4 stands on the bus, beside M3 and above Cf, or beside Cf where Cf
+    # reaches above the bus.
+    lassign [device_cell $M4 top 1] cell shape
+    lassign [dict get $shape bbox] bx1 by1 bx2 by2
+    set oy [expr {$out_y + $strap_drop - [lindex [dict get $shape ring] 1]}]
+    set left [expr {$m3_right + $device_gap}]
+    if {$contact_y > $out_y} {set left [expr {max($left, $cf_right + $device_gap)}]}
+    set ox [expr {$left - $bx1}]
+    place_cell M4 $cell $ox $oy
+    report_place M4 core [expr {$ox + $bx1}] [expr {$oy + $by1}]
+    set load [mos_frame $shape $ox $oy]
+    foreach column [dict get $load columns] net [column_nets $M4 $load] {
+        if {$net eq $out} {
+            drop_to $load $column $out_y
+            lappend out_xs [lindex $column 0]
+        } else {
+            tie_to_ring $load $column
+        }
+    }
+    gate_bar $load
+    lappend up [list [dict get $M4 g] {*}[gate_via $load] m2]
+    set x [expr {[ring_edge $load left] + $body_inset}]
+    body_tap $x [ring_edge $load top]
+    lappend up [list [dict get $M4 b] $x [ring_edge $load top] m2]
+
+    # OUTPUT BUS
+    # M3's output column is entered at the bus height, or at its lower end
+    # where the bus runs below it.
+    foreach column $output_columns {
+        lassign $column x low high
+        set y [expr {max($low + $pad_half, min($high - $pad_half, $out_y))}]
+        mcon_at $x $y
+        via1_at $x $y
+        if {$y != $out_y} {riser_m2 $x $y $out_y}
+        lappend out_xs $x
+    }
+    strap_m2 [tcl::mathfunc::min {*}$out_xs] [tcl::mathfunc::max {*}$out_xs] $out_y
+
+    # INPUT WIRE
+    # The input stays in metal1 and the output in metal2, because Magic
+    # couples wires of one layer across up to 8 um.
+    paint_box m1 [expr {[tcl::mathfunc::min {*}$in_xs] - $pad_half}] [expr {$in_y - $column_half}] \
+        [expr {[tcl::mathfunc::max {*}$in_xs] + $pad_half}] [expr {$in_y + $column_half}]
+
+    return [dict create up $up down $down \
+        labels [list $in [list [expr {($in_x + [lindex $in_xs 1]) / 2}] $in_y m1] \
+            $out [list [expr {([lindex $out_xs 0] + [lindex $out_xs 1]) / 2}] $out_y m2]]]
+}
+
 # BUILD
 # A Tcl error inside Magic's batch run would otherwise end with exit status 0.
 if {[catch {
-    # DEVICE CELLS
     set fh [open $parameter_file]
     set parameters [read $fh]
     close $fh
     set ports [dict get $parameters ports]
     set devices [dict get $parameters devices]
 
-    set cell_of {}
-    set shape_of {}
-    foreach {name device} $devices {
-        set type [dict get $device type]
-        if {$type eq "mim"} {
-            set arguments [list w [dict get $device w] l [dict get $device l]]
-            set generator sky130::sky130_fd_pr__cap_mim_m3_1
-        } elseif {$type in {nfet pfet}} {
-            set arguments [list w [dict get $device finger_w] l [dict get $device l] \
-                nf [dict get $device nf] guard 1 topc 1 botc 0]
-            set generator sky130::sky130_fd_pr__${type}_01v8
-        } else {
-            error "device $name has type $type, which the layout cannot draw"
-        }
-        set key "$generator $arguments"
-        if {![dict exists $shape_of $key]} {
-            set cell [magic::gencell_makecell $generator {*}$arguments]
-            if {$type eq "mim"} {
-                dict set shape_of $key [list $cell [measure_mim $cell]]
-            } else {
-                dict set shape_of $key [list $cell [measure_mos $cell]]
-            }
-        }
-        dict set cell_of $name [dict get $shape_of $key]
-    }
-
-    foreach row $rows {
-        foreach slot $row {
-            set name [lindex [split $slot :] end]
-            if {![dict exists $cell_of $name]} {
-                error "placement names $name, which is not in the netlist"
-            }
+    set placed [concat {M1 M2 M3 M4 Cf M10 M11 M12} [concat {*}$rows_below] [concat {*}$rows_above]]
+    foreach slot [concat $placed $pair_slots] {
+        set name [lindex [split $slot :] end]
+        if {![dict exists $devices $name]} {
+            error "placement names $name, which is not in the netlist"
         }
     }
     foreach {name device} $devices {
-        if {[lsearch -exact [concat {*}$rows] $name] < 0} {
-            error "device $name has no place in a row"
+        if {[lsearch -exact $placed $name] < 0} {
+            error "device $name has no place"
+        }
+        if {[dict get $device type] ni {nfet pfet mim}} {
+            error "device $name has type [dict get $device type], which the layout cannot draw"
         }
     }
 
-    # ROWS AND CHANNELS
+    # DEVICE CELLS
+    # Every cell is generated and measured before the layout is opened. The
+    # core's transistors are bare, without the generator's metal1 on their
+    # columns, which keeps fold and out small. Each column is then reached at
+    # one end through local interconnect, adding some 100 ohms to a finger.
+    set cells {}
+    foreach name [concat [concat {*}$rows_below] [concat {*}$rows_above] M10 M11 Cf] {
+        device_cell [dict get $devices $name]
+    }
+    foreach name {M1 M3 M4} {
+        device_cell [dict get $devices $name] top 1
+    }
+    set nf [dict get $devices M2 nf]
+    device_cell [dict get $devices M2] top 1 [expr {($nf + 1) / 2}]
+    device_cell [dict get $devices M2] bottom 1 [expr {$nf / 2}]
+    device_cell [dict get $devices M12] bottom 1
+
     load csa
     units internal
-
-    set row_bottom 0
-    set channels {}
     set obstacles {}
-    foreach row $rows {
-        set x $row_margin
-        # Cells hang from the top of the row, so that the stubs of the
-        # shorter ones stay short.
-        set height 0
-        foreach slot $row {
-            set name [lindex [split $slot :] end]
-            lassign [footprint [dict get $devices $name] [lindex [dict get $cell_of $name] 1]] bx1 by1 bx2 by2
-            set height [expr {max($height, $by2 - $by1)}]
-        }
-        set row_top [expr {$row_bottom + $height}]
+    set channels {}
 
-        set pins {}
-        foreach slot $row {
-            set name [lindex [split $slot :] end]
-            lassign [dict get $cell_of $name] cell shape
-            set device [dict get $devices $name]
-            lassign [footprint $device $shape] bx1 by1 bx2 by2
-            set ox [expr {$x - $bx1}]
-            set oy [expr {$row_top - $by2}]
-            if {![string match room:* $slot]} {
-                set instance [getcell $cell child 0 0 parent $ox $oy]
-                select cell $instance
-                identify $name
-                select clear
-                puts [format "layout: %s placed in row %d at x %.2f um, y %.2f um" \
-                    $name [expr {[llength $channels] + 1}] [expr {($ox + $bx1) / 200.0}] [expr {($oy + $by1) / 200.0}]]
-                if {[dict get $device type] eq "mim"} {
-                    lappend pins {*}[mim_pins $name $device $shape $ox $oy]
-                    lappend obstacles [list [expr {$ox + $bx1}] [expr {$oy + $by1}] \
-                        [expr {$ox + $bx2}] [expr {$oy + $by2}]]
-                } else {
-                    lappend pins {*}[mos_pins $name $device $shape $ox $oy]
-                }
-            }
-            set x [expr {$x + $bx2 - $bx1 + $device_gap}]
-        }
+    # CORE AND ROWS ABOVE
+    set core [build_core]
+    select top cell
+    lassign [box values] core_x1 core_y1 core_x2 core_y2
+    lappend obstacles [list $core_x1 $core_y1 $core_x2 $core_y2]
 
-        # track slots
-        set nets {}
-        foreach pin $pins {
-            set net [lindex $pin 0]
-            if {$net ni $nets} {lappend nets $net}
-        }
-        set ordered {}
-        foreach net [concat $track_order $nets] {
-            if {$net in $nets && $net ni $ordered} {lappend ordered $net}
-        }
-        # The input keeps a free track on either side for a later shield.
-        if {[lindex $ordered 0] eq "in"} {
-            set ordered [concat {{}} in {{}} [lrange $ordered 1 end]]
-        }
-        set channel_bottom [expr {$row_top + $channel_margin}]
-        set tracks {}
-        set slot_index 0
-        foreach net $ordered {
-            if {$net ne ""} {
-                dict set tracks $net [list [expr {$channel_bottom + $track_pitch / 2 + $slot_index * $track_pitch}]]
-            }
-            incr slot_index
-        }
-        set channel_top [expr {$channel_bottom + $slot_index * $track_pitch}]
-
-        # stubs
-        foreach pin $pins {
-            lassign $pin net px py layer
-            set ty [lindex [dict get $tracks $net] 0]
-            if {$layer eq "m4"} {
-                set stub [list [expr {$px - $riser_half}] $py [expr {$px + $riser_half}] [expr {$ty + $riser_half}]]
-                paint_box m4 {*}$stub
-                via3_at $px $ty
-                lappend obstacles $stub
-            } else {
-                paint_box m2 [expr {$px - $stub_half}] [expr {$py - $pad_half}] [expr {$px + $stub_half}] $ty
-                via2_at $px $ty
-            }
-            dict lappend tracks $net $px
-        }
+    lassign [build_channel [dict get $core up] [expr {$core_y2 + $channel_margin}]] tracks channel_top
+    lappend channels $tracks
+    set row_bottom [expr {$channel_top + $row_margin}]
+    set index 1
+    foreach row $rows_above {
+        set row_top [expr {$row_bottom + [row_height $row]}]
+        lassign [place_row $row $row_top "row $index above"] pins
+        lassign [build_channel $pins [expr {$row_top + $channel_margin}]] tracks channel_top
         lappend channels $tracks
-
         set row_bottom [expr {$channel_top + $row_margin}]
+        incr index
+    }
+
+    # ROWS BELOW
+    # The channel under the core also takes the core's pins that face down,
+    # so its nets are gathered before the row under it is placed.
+    set channel_top_below [expr {$core_y1 - $row_margin}]
+    set extra [dict get $core down]
+    set index 1
+    foreach row $rows_below {
+        set nets [row_nets $row]
+        foreach pin $extra {
+            if {[lindex $pin 0] ni $nets} {lappend nets [lindex $pin 0]}
+        }
+        set channel_bottom [expr {$channel_top_below - [llength $nets] * $track_pitch}]
+        lassign [place_row $row [expr {$channel_bottom - $channel_margin}] "row $index below"] pins row_bottom
+        lassign [build_channel [concat $pins $extra] $channel_bottom] tracks
+        lappend channels $tracks
+        set channel_top_below [expr {$row_bottom - $row_margin}]
+        set extra {}
+        incr index
     }
 
     # RISERS
@@ -455,7 +1010,6 @@ if {[catch {
                 foreach px [lsort -integer [lrange [dict get $tracks $net] 1 end]] {
                     lappend candidates [expr {$px - $riser_offset}] [expr {$px + $riser_offset}]
                 }
-                break
             }
         }
         set chosen ""
@@ -476,7 +1030,7 @@ if {[catch {
     }
 
     # TRACKS
-    set label_at {}
+    set label_at [dict get $core labels]
     foreach tracks $channels {
         dict for {net track} $tracks {
             set ty [lindex $track 0]
@@ -495,18 +1049,19 @@ if {[catch {
                 } else {
                     set lx [expr {[lindex $xs 0] + $riser_offset / 2}]
                 }
-                dict set label_at $net [list $lx $ty]
+                dict set label_at $net [list $lx $ty m3]
             }
         }
     }
 
     # LABELS
-    # Each net is labelled on its lowest track between its first two vias, so
-    # that the label stays on metal3. Ports are made in the netlist's order.
+    # Each channel net is labelled on its first track between its first two
+    # vias, so that the label stays on metal3. Ports are made in the
+    # netlist's order.
     dict for {net place} $label_at {
-        lassign $place lx ly
+        lassign $place lx ly layer
         box values [expr {$lx - 4}] [expr {$ly - 4}] [expr {$lx + 4}] [expr {$ly + 4}]
-        label $net c m3
+        label $net c $layer
     }
     foreach net $ports {
         if {![dict exists $label_at $net]} {
