@@ -40,7 +40,11 @@ build/gds/csa.gds: designs/csa/layout/csa.tcl designs/csa/csa.spice
 	@grep -E '^layout: (cell|wrote)' $(LAYOUT_DIR)/magic.log
 
 # VIEWS
-views: build/lef/csa.lef
+views: build/lef/csa.lef build/va/csa.osdi
+
+build/va/csa.osdi: designs/csa/csa.va
+	@mkdir -p build/va
+	openvaf designs/csa/csa.va -o $@ > build/va/openvaf.log 2>&1 || { cat build/va/openvaf.log >&2; exit 1; }
 
 build/lef/csa.lef: build/gds/csa.gds designs/csa/layout/lef.tcl
 	@mkdir -p build/lef

@@ -2,13 +2,15 @@ set parameter_file build/layout/csa_params.tcl
 set gds_file build/gds/csa.gds
 
 # PLACEMENT
-# M1, M2, M3, M4, Cf, the pair M10 and M11, and M12 form the core, which is
-# placed by the procedures under CORE. The other devices stand in rows below
-# and above the core, listed from the core outwards, so that the filter
-# capacitors M13, M18 and M20 take the outermost rows. A "room" slot is left
-# empty with the width of the device named after it.
+# M1, M2, M3, M4, Cf, the pair M10 and M11, M12 and the tail M15 and M16
+# form the core, which is placed by the procedures under CORE. The other
+# devices stand in rows below and above the core, listed from the core
+# outwards, so that the filter capacitors M13, M18 and M20 take the outermost
+# rows. A "room" slot is left empty with the width of the device named after
+# it.
+set core_devices {M1 M2 M3 M4 Cf M10 M11 M12 M15 M16}
 set rows_below {
-    {M14 M16 M15}
+    {M14}
     {M13}
 }
 set rows_above {
@@ -23,8 +25,8 @@ set pair_slots {room:M10 M10 M11 room:M11 room:M11 room:M11}
 
 # Tracks in each channel from the bottom up, and the order in which risers
 # are given a place. Nets that are not listed follow in the order found.
-set track_order {vss ks kg ikrum vref ibias pdiode vdd pbias nbias}
-set riser_order {vss vdd kg pbias nbias vref ikrum ibias pdiode ks}
+set track_order {vss kg ikrum vref ibias pdiode vdd pbias nbias}
+set riser_order {vss vdd kg pbias nbias vref ikrum ibias pdiode}
 
 # DIMENSIONS
 # Lengths are in Magic internal units of 5 nm.
@@ -603,23 +605,29 @@ proc riser_is_free {x y1 y2 obstacles} {
 # the spine, which M3 joins from above and M1 from below. LVS merges the
 # parallel halves. The input runs in one metal1 wire at the height of M1's
 # gate row and the output in one metal2 bus at the top of Cf, with Cf and the
-# pair standing between them, M12 under the wire and M4 over the bus.
+# pair standing between them, M12 under the wire and M4 over the bus. The
+# tail M16 hangs under the pair, which keeps ks a short metal1 wire.
 proc build_core {} {
-    global devices pair_slots row_margin device_gap strap_drop pad_half column_half
-    global body_inset input_room plate_lift plate_contact riser_half
+    global devices core_devices pair_slots row_margin device_gap strap_drop strap_pitch
+    global pad_half column_half body_inset input_room plate_lift plate_contact riser_half
 
-    foreach name {M1 M2 M3 M4 Cf M10 M11 M12} {
+    foreach name $core_devices {
         set $name [dict get $devices $name]
     }
     set fold [dict get $M2 d]
     set in [dict get $M1 g]
     set out [dict get $M3 d]
+    set ks [dict get $M10 s]
     foreach {check message} [list \
         [expr {[dict get $M1 d] eq $fold && [dict get $M3 s] eq $fold}] "M1, M2 and M3 do not share the fold node" \
         [expr {[dict get $Cf top] eq $in && [dict get $M10 d] eq $in && [dict get $M12 d] eq $in}] "Cf, M10 and M12 are not on M1's gate" \
         [expr {[dict get $Cf bottom] eq $out && [dict get $M4 d] eq $out && [dict get $M11 g] eq $out}] "Cf, M4 and M11 are not on M3's drain" \
         [expr {[dict get $M2 s] eq [dict get $M2 b] && [dict get $M4 s] eq [dict get $M4 b]
-            && [dict get $M1 s] eq [dict get $M1 b] && [dict get $M12 s] eq [dict get $M12 b]}] "a source of M1, M2, M4 or M12 is not on its body" \
+            && [dict get $M1 s] eq [dict get $M1 b] && [dict get $M12 s] eq [dict get $M12 b]
+            && [dict get $M15 s] eq [dict get $M15 b] && [dict get $M16 s] eq [dict get $M16 b]}] "a source of M1, M2, M4, M12, M15 or M16 is not on its body" \
+        [expr {[dict get $M11 s] eq $ks && [dict get $M16 d] eq $ks
+            && [lsearch [strap_nets $M10] $ks] == [lsearch [strap_nets $M11] $ks]}] "M10, M11 and M16 do not share the tail node at one strap height" \
+        [expr {[dict get $M15 d] eq [dict get $M15 g] && [dict get $M16 g] eq [dict get $M15 g]}] "M15 is not the diode on M16's gate" \
         [expr {[dict get $M2 nf] >= 2}] "M2 has fewer than two fingers to split"] {
         if {!$check} {error "core: $message"}
     }
@@ -794,13 +802,15 @@ proc build_core {} {
         set rail_right [expr {$x + $bx2 - $bx1}]
         set x [expr {$rail_right + $device_gap}]
     }
+    set ks_y [expr {$in_y - [lsearch [strap_nets $M10] $ks] * $strap_pitch}]
+    set ks_xs {}
     foreach name {M10 M11} {
         set frame [dict get $pair $name]
         set device [dict get $devices $name]
-        foreach pin [mos_straps $device $frame [list $in]] {
-            if {[lindex $pin 0] ne $in} {lappend down $pin}
-        }
-        lappend in_xs {*}[lmap column [columns_of $frame [column_nets $device $frame] $in] {lindex $column 0}]
+        lappend down {*}[mos_straps $device $frame [list $in $ks]]
+        set nets [column_nets $device $frame]
+        lappend in_xs {*}[lmap column [columns_of $frame $nets $in] {lindex $column 0}]
+        lappend ks_xs {*}[lmap column [columns_of $frame $nets $ks] {lindex $column 0}]
         gate_bar $frame
         lassign [gate_via $frame] gate_x gate_y
         if {[dict get $device g] eq $out} {
@@ -816,9 +826,68 @@ proc build_core {} {
         mcon_at [expr {[ring_edge $frame left] + $body_inset}] [ring_edge $frame top]
         set rail_y [ring_edge $frame top]
     }
-    paint_box m1 $rail_left [expr {$rail_y - $pad_half}] $rail_right [expr {$rail_y + $pad_half}]
-    via1_at [expr {$rail_right - $pad_half}] $rail_y
-    lappend down [list [dict get $M10 b] [expr {$rail_right - $pad_half}] $rail_y m2]
+
+    # TAIL
+    # M16 and M15 hang under M11 and the slots right of it, gate rows at the
+    # bottom. M16's drain column stands under M11's source column, which makes
+    # ks one short metal1 wire, and its ring stays right of M11's kg stub.
+    # M15's drain is joined to its gate in metal2 along the gate row.
+    set frame [dict get $pair M11]
+    set source_x [lindex [columns_of $frame [column_nets $M11 $frame] $ks] end 0]
+    set left [ring_edge $frame left]
+    set tail_top [expr {$ks_y - $strap_drop}]
+    foreach name {M16 M15} gate_side {right left} body_side {left right} {
+        set device [dict get $devices $name]
+        lassign [device_cell $device bottom 1] cell shape
+        lassign [dict get $shape bbox] bx1 by1 bx2 by2
+        if {$name eq "M16"} {
+            set frame [mos_frame $shape 0 0]
+            set drain_x [lindex [columns_of $frame [column_nets $device $frame] $ks] 0 0]
+            set ox [expr {max($left - [ring_edge $frame left], $source_x - $drain_x)}]
+        } else {
+            set ox [expr {$left - $bx1}]
+        }
+        set oy [expr {$tail_top - [lindex [dict get $shape ring] 3]}]
+        place_cell $name $cell $ox $oy
+        report_place $name core [expr {$ox + $bx1}] [expr {$oy + $by1}]
+        set frame [mos_frame $shape $ox $oy]
+        set drain [dict get $device d]
+        gate_bar $frame
+        lassign [gate_via $frame $gate_side] gate_x gate_y
+        set diode_xs [list $gate_x]
+        foreach column [dict get $frame columns] net [column_nets $device $frame] {
+            if {$net eq $ks} {
+                drop_to $frame $column $ks_y 0
+                lappend ks_xs [lindex $column 0]
+            } elseif {$net eq $drain} {
+                rise_to $frame $column $gate_y
+                lappend diode_xs [lindex $column 0]
+            } else {
+                tie_to_ring $frame $column
+            }
+        }
+        if {[llength $diode_xs] > 1} {
+            strap_m2 [tcl::mathfunc::min {*}$diode_xs] [tcl::mathfunc::max {*}$diode_xs] $gate_y
+        }
+        lappend down [list [dict get $device g] $gate_x $gate_y m2]
+        if {$body_side eq "left"} {
+            set x [expr {[ring_edge $frame left] + $body_inset}]
+        } else {
+            set x [expr {[ring_edge $frame right] - $body_inset}]
+        }
+        body_tap $x [ring_edge $frame bottom]
+        lappend down [list [dict get $device b] $x [ring_edge $frame bottom] m2]
+        set left [expr {$ox + $bx2 + $device_gap}]
+        set tail_right [ring_edge $frame right]
+    }
+    paint_box m1 [expr {[tcl::mathfunc::min {*}$ks_xs] - $pad_half}] [expr {$ks_y - $column_half}] \
+        [expr {[tcl::mathfunc::max {*}$ks_xs] + $pad_half}] [expr {$ks_y + $column_half}]
+
+    # The rail is taken down to the channel right of the tail.
+    set body_x [expr {max($rail_right - $pad_half, $tail_right + $device_gap)}]
+    paint_box m1 $rail_left [expr {$rail_y - $pad_half}] [expr {$body_x + $pad_half}] [expr {$rail_y + $pad_half}]
+    via1_at $body_x $rail_y
+    lappend down [list [dict get $M10 b] $body_x $rail_y m2]
 
     # M12
     # M12 hangs mirrored under the input wire, its drain strap being the wire,
@@ -905,7 +974,7 @@ if {[catch {
     set ports [dict get $parameters ports]
     set devices [dict get $parameters devices]
 
-    set placed [concat {M1 M2 M3 M4 Cf M10 M11 M12} [concat {*}$rows_below] [concat {*}$rows_above]]
+    set placed [concat $core_devices [concat {*}$rows_below] [concat {*}$rows_above]]
     foreach slot [concat $placed $pair_slots] {
         set name [lindex [split $slot :] end]
         if {![dict exists $devices $name]} {
@@ -936,7 +1005,9 @@ if {[catch {
     set nf [dict get $devices M2 nf]
     device_cell [dict get $devices M2] top 1 [expr {($nf + 1) / 2}]
     device_cell [dict get $devices M2] bottom 1 [expr {$nf / 2}]
-    device_cell [dict get $devices M12] bottom 1
+    foreach name {M12 M15 M16} {
+        device_cell [dict get $devices $name] bottom 1
+    }
 
     load csa
     units internal

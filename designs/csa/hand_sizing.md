@@ -9,7 +9,7 @@ simulated figure beside it.
 
 | device | role | type | W / L / nf (um) | bias at tt |
 |---|---|---|---|---|
-| M1 | input device | nfet | 24 / 0.5 / 4 | 9.9 uA, gm/ID 21 |
+| M1 | input device | nfet | 17 / 0.35 / 4 | 9.9 uA, gm/ID 21 |
 | M2 | fold current source | pfet | 46 / 2 / 23 | 11.4 uA |
 | M3 | cascode, gate on vss | pfet | 8 / 0.5 / 2 | 1.5 uA |
 | M4 | output current sink | nfet | 3 / 8 / 3 | 1.5 uA |
@@ -61,21 +61,21 @@ C = ca (w + dw)(l + dw), with ca = 2.0 fF/um² and dw = 0.15 um at tt.
 
 | figure | equation | inputs | hand value | schematic, tt |
 |---|---|---|---|---|
-| charge gain | Q/Cf | 0.25 fC, 10.0 fF | 25.0 mV | 23.2 mV (93.0 %) |
+| charge gain | Q/Cf | 0.25 fC, 10.0 fF | 25.0 mV | 23.5 mV (94.0 %) |
 | Cf at the cap corners | ca (w + dw)² | ca +11.5 % and -11 %, dw 0.245 and 0.055 um | 12.1 and 8.16 fF | 12.12 and 8.16 fF |
-| closed-loop time constant | τr = Cin·Cout/(gm1·Cf) | Cin = 150 + 53 + 10 fF, Cout = 50 + 10 + 10 fF, gm1 = 210 uS | 7.1 ns | |
-| rise time | 2.2 τr | | 15.6 ns | 13.4 ns |
+| closed-loop time constant | τr = Cin·Cout/(gm1·Cf) | Cin = 150 + 27 + 10 fF, Cout = 50 + 10 + 10 fF, gm1 = 210 uS | 6.2 ns | |
+| rise time | 2.2 τr | | 13.7 ns | 11.8 ns |
 | Krummenacher gm | gm10 = (Ikrum/2)/(n·UT) | 5 nA, n = 1.43 | 135 nS | 132 nS |
 | feedback resistance | Rf = 2/gm10 | | 14.8 MOhm | |
 | decay | τf = Rf·Cf | | 148 ns | |
 | return time | about ln(20)·τf | | 444 ns | 414 ns |
 | slow-loop inductance | Lf = 2·Cg13/(gm10·gm12) | Cg13 = 0.93 pF, gm12 = 84 nS | 168 H | |
 | slow-loop undershoot | 2·Cf·gm12/(gm10·Cg13) | | 1.4 % of the peak | |
-| core gain | gm1·(ro4 ∥ gm3·ro3·(ro1 ∥ ro2)) | gm1 = 210 uS, gds1 = 1.48 uS, gds2 = 0.198 uS, gm3 = 26.2 uS, gds3 = 0.249 uS, gds4 = 43.1 nS | 3560 V/V, 71.0 dB | 71.1 dB |
+| core gain | gm1·(ro4 ∥ gm3·ro3·(ro1 ∥ ro2)) | gm1 = 210 uS, gds1 = 2.20 uS, gds2 = 0.198 uS, gm3 = 26.2 uS, gds3 = 0.249 uS, gds4 = 43.1 nS | 3190 V/V, 70.1 dB | 70.1 dB |
 | power at 1.8 V | vdd·(I2 + I6 + I8 + Ibias + 3·Ikrum) | 11.43, 0.5, 0.5, 0.5 uA, 10 nA | 23.3 uW | 23.3 uW |
-| white series ENC | sqrt(e²/8 · en²·Cin²/τ)/q | en² = 4kT·0.8/gm1·(1 + gm2/gm1 + gm4/gm1), gm2 = 149 uS, gm4 = 14.8 uS, τ = 50 ns | 61 e- | |
+| white series ENC | sqrt(e²/8 · en²·Cin²/τ)/q | en² = 4kT·0.8/gm1·(1 + gm2/gm1 + gm4/gm1), gm2 = 149 uS, gm4 = 14.8 uS, τ = 50 ns | 53 e- | |
 | parallel ENC | sqrt(e²/8 · 2q·Ip·τ)/q | Ip = I10 + I12 + I16/4 = 12.5 nA | 85 e- | |
-| ENC without 1/f | quadrature sum | | 104 e- | 128 e- |
+| ENC without 1/f | quadrature sum | | 100 e- | 124 e- |
 
 The small-signal values (gm, gds, Cgg) are read from one ngspice operating point of the schematic
 at tt. The ENC by hand leaves out the 1/f noise of M1 and the filtered bias noise, which the noise
@@ -105,15 +105,34 @@ deficit is small because the rise is fast, and it is not the binding edge of thi
 ## Schematic results
 
 `signoff sim signoff/csa.toml BENCH --schematic --samples 0` over the 13 corners of the
-specification gave these worst figures.
+specification, on the netlist of this note, gave these figures.
 
-| row | limit | worst | corner |
-|---|---|---|---|
-| open_loop_gain | ≥ 40 dB | 69.2 dB | fs_1v98_125 |
-| peak_output | 80 to 105 % | 90.1 % | ss_rclow_1v62_125 |
-| rise_time | ≤ 25 ns | 18.8 ns | ss_rclow_1v62_125 |
-| return_time | ≤ 1000 ns | 613 ns | ss_rchigh_1v62_125 |
-| enc | ≤ 200 e- | 150 e- | ff_rchigh_1v62_125 |
-| power | ≤ 30 uW | 27.0 uW | sf_1v98_125 |
+| row | limit | least | greatest | corner of the nearest figure |
+|---|---|---|---|---|
+| open_loop_gain | ≥ 40 dB | 68.1 dB | 71.0 dB | ss_rchigh_1v62_125 |
+| peak_output | 80 to 105 % | 91.4 % | 96.0 % | ss_rclow_1v62_125 (least) |
+| rise_time | ≤ 25 ns | 8.8 ns | 16.6 ns | ss_rclow_1v62_125 |
+| return_time | ≤ 1000 ns | 292 ns | 612 ns | ss_rchigh_1v62_125 |
+| enc | ≤ 200 e- | 111 e- | 144 e- | ff_rchigh_1v62_125 |
+| power | ≤ 30 uW | 19.5 uW | 27.0 uW | sf_1v98_125 |
 
-The figures after extraction are in the README.
+M1 was first drawn 24/0.5 um. Its gate capacitance of 53 fF was a quarter of the input
+capacitance, and the first extracted run gave a rise time of 24.7 ns. At 17/0.35 um the gate
+capacitance is 27 fF for the same gm/ID. The rise time fell by 13 %, and the ENC fell as well,
+because the smaller input capacitance outweighs the higher 1/f noise of the smaller gate.
+
+## Layout lessons
+
+The first layout passed, but with 81.7 % peak and 24.7 ns rise at ss_rclow_1v62_125. Three nets
+decide the margins after extraction.
+
+- Coupling from `in` to `out` adds to Cf directly. 0.94 fF cost 8 points of peak at the low cap
+  corner, where Cf is 8.16 fF. The MIM cell alone carries 0.55 fF of it when its top-plate contact
+  covers the plate, and 0.35 fF with a 30 % contact.
+- Every fF on `out` adds to the 50 fF load. The first layout put 20 fF there.
+- The common source `ks` of the Krummenacher pair adds a pole Cks/(gm10 + gm11) to the fast
+  feedback. With 14 fF of wiring (a 60 ns pole) the output undershot by 6.5 % and the return time at
+  ss_rclow_1v62_125 grew from 400 to 674 ns. Up to about 10 fF the pole only delays the discharge
+  and raises the peak.
+
+The results after extraction are in the README.
