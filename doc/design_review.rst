@@ -65,7 +65,8 @@ Findings of the plan review
      - CI over its 60 minutes with 63 corner points per row.
      - high
      - 13 explicit corners; short testbenches; the full crossing sweep outside CI.
-     - .ci/run prints every stage's time and the total; the CI time is recorded in the README.
+     - .ci/run prints every stage's time, the total and the count of ngspice runs. A fresh clone
+       on 2 cores took 98 s with 134 ngspice runs, as the README records.
    * - DR7
      - Run folders without the kit's ngspice initialisation give a 13 % different current for a
        two-finger device; opcheck by name fails on extracted netlists.
@@ -101,9 +102,10 @@ Cases of the second review
    * - C2
      - make corners was planned with the shortest testbench only, which measures no peak, rise,
        return or ENC, so a crossing outside the 13 corners that misses a row goes unseen.
-     - make corners must run the step, noise and loop testbenches at all 135 crossings and hold
-       every binding row there.
-     - Not built yet. It stays open as cobsizer:corners in signoff/pending.
+     - make corners runs the step, noise and loop testbenches at all 135 crossings and fails when
+       a binding row is missed at any of them.
+     - make corners, outside CI. Its last run and worst crossings are in the README, and
+       tests/test_crossings.py holds the list of crossings.
    * - C3
      - The bandgap is held to a window predicted before layout, and a CSA that passes at one exact
        Ikrum can fail with the bandgap's resistor corner.

@@ -56,7 +56,9 @@ capacitance and a bench with `out` open would pass a block that is too slow with
 
 ## Hand numbers
 
-Constants: UT = kT/q = 25.86 mV at 27 °C, Q = 0.25 fC, Cf = 10.0 fF. The MIM model gives
+Constants: UT = kT/q = 25.86 mV at 27 °C, Q = 0.25 fC, Cf = 10.0 fF. The Krummenacher relations
+Rf ≈ 2/gm10 and Lf = 2·Cg13/(gm10·gm12) are those of "Readout Electronics for Pixel Detectors in
+Deep Submicron and 3D Technologies", section II.C. The MIM model gives
 C = ca (w + dw)(l + dw), with ca = 2.0 fF/um² and dw = 0.15 um at tt.
 
 | figure | equation | inputs | hand value | schematic, tt |
