@@ -1,4 +1,3 @@
-import os
 import re
 import shutil
 import subprocess
@@ -6,27 +5,18 @@ from pathlib import Path
 
 import pytest
 
+from benchrun import kit_header, run_deck
+
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build/va/csa.osdi"
 FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)")
 
 
 def model_figures(folder):
-    pdk = os.environ.get("PDK_ROOT")
-    assert pdk, "PDK_ROOT is not set"
     assert OSDI.is_file(), "build/va/csa.osdi is missing; make views compiles it"
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    (folder / ".spiceinit").write_text(f"set ngbehavior=hsa\nset num_threads=1\nosdi {OSDI}\n")
     title, _, body = (ROOT / "benches/csa/step.sp").read_text().partition("\n")
-    header = (f"{title}\n.lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n"
-              f".param vdd=1.8\n.include {ROOT / 'designs/csa/csa_va.spice'}\n")
-    (folder / "deck.sp").write_text(header + body)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    deck = kit_header(title) + f".include {ROOT / 'designs/csa/csa_va.spice'}\n" + body
+    result, figures = run_deck(deck, folder, init=[f"osdi {OSDI}"])
     assert {"peak_pct", "rise_ns", "return_ns"} <= set(figures), result.stdout[-800:]
     return figures
 
