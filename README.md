@@ -76,8 +76,8 @@ We checked the wiring resistance once with `parasitics = "rc"` on the layout of 
 The worst rise time grew from 19.7 to 20.3 ns and the peak moved from 89.7 to 89.6 %. The sign-off
 keeps capacitance only, because each testbench then stays within its CPU budget.
 
-On 2 cores (`taskset -c 0,1`), `.ci/run` in a fresh clone with an empty HOME took 98 s on commit
-bc8c683, of which 88 s went to `make test`, and ran 134 ngspice runs in the sign-off.
+On 2 cores (`taskset -c 0,1`), `.ci/run` in a fresh clone with an empty HOME took 122 s on commit
+9fb60fe, of which 112 s went to `make test`, and ran 134 ngspice runs in the sign-off.
 
 ## Views
 
