@@ -74,35 +74,27 @@ proc paint_centred {layer x y half_x half_y} {
         [expr {$x + $half_x}] [expr {$y + $half_y}]
 }
 
-# Each cut gets metal beyond the contact in the direction where the
-# directional enclosure rules ask for it. A via1 pad is 0.32 um long.
-proc mcon_at {x y} {
-    paint_centred mcon $x $y 17 17
-    paint_centred m1 $x $y 32 32
+# CUTS
+# Half sizes in internal units of each cut and of its metal pads. A pad reaches beyond the cut in
+# the direction where the directional enclosure rules ask for it; a via1 pad is 0.32 um long.
+set cut_shapes {
+    mcon {{mcon 17 17} {m1 32 32}}
+    via1 {{via1 26 26} {m1 32 26} {m2 26 32}}
+    via2 {{via2 28 28} {m2 28 37} {m3 33 33}}
+    via3 {{via3 32 32} {m3 38 32} {m4 40 40}}
 }
 
-proc via1_at {x y} {
-    paint_centred via1 $x $y 26 26
-    paint_centred m1 $x $y 32 26
-    paint_centred m2 $x $y 26 32
-}
-
-proc via2_at {x y} {
-    paint_centred via2 $x $y 28 28
-    paint_centred m2 $x $y 28 37
-    paint_centred m3 $x $y 33 33
-}
-
-proc via3_at {x y} {
-    paint_centred via3 $x $y 32 32
-    paint_centred m3 $x $y 38 32
-    paint_centred m4 $x $y 40 40
+proc cut_at {cut x y} {
+    foreach shape [dict get $::cut_shapes $cut] {
+        lassign $shape layer half_x half_y
+        paint_centred $layer $x $y $half_x $half_y
+    }
 }
 
 # A metal2 to metal4 stack, its metal3 island grown to the minimum area.
 proc stack_at {x y} {
-    via2_at $x $y
-    via3_at $x $y
+    cut_at via2 $x $y
+    cut_at via3 $x $y
     paint_centred m3 $x $y 50 50
 }
 
@@ -320,7 +312,7 @@ proc tie_to_ring {frame column} {
         paint_box li [expr {$x - $li_half}] $ring_y [expr {$x + $li_half}] $end
     } else {
         paint_box m1 [expr {$x - $column_half}] $ring_y [expr {$x + $column_half}] $end
-        mcon_at $x $ring_y
+        cut_at mcon $x $ring_y
     }
 }
 
@@ -334,7 +326,7 @@ proc column_contact {frame column side} {
     }
     set inset [expr {$side eq [dict get $frame gate_side] ? $pad_half : $li_half}]
     set y [expr {$side eq "bottom" ? $low + $inset : $high - $inset}]
-    mcon_at $x $y
+    cut_at mcon $x $y
     return $y
 }
 
@@ -345,7 +337,7 @@ proc drop_to {frame column y {via 1}} {
     set end [column_contact $frame $column [strap_side $frame]]
     set x [lindex $column 0]
     paint_box m1 [expr {$x - $column_half}] $y [expr {$x + $column_half}] $end
-    if {$via} {via1_at $x $y}
+    if {$via} {cut_at via1 $x $y}
 }
 
 # A column leaves through the gate row in metal2 and runs on to height y.
@@ -357,7 +349,7 @@ proc rise_to {frame column y} {
     if {![dict get $frame bare]} {
         set start [expr {$side eq "top" ? $start - $contact_overhang : $start + $contact_overhang}]
     }
-    via1_at $x $start
+    cut_at via1 $x $start
     riser_m2 $x $start $y
 }
 
@@ -376,7 +368,7 @@ proc gate_via {frame {side right}} {
         set x [expr {[dict get $frame gate_left] + $pad_half}]
     }
     set y [dict get $frame gate_y]
-    via1_at $x $y
+    cut_at via1 $x $y
     return [list $x $y]
 }
 
@@ -395,8 +387,8 @@ proc gate_exit {frame side} {
 }
 
 proc body_tap {x y} {
-    mcon_at $x $y
-    via1_at $x $y
+    cut_at mcon $x $y
+    cut_at via1 $x $y
 }
 
 # TERMINAL STRAPS
@@ -565,7 +557,7 @@ proc build_channel {pins channel_bottom} {
             set stub [list [expr {$px - $riser_half}] [expr {min($py, $ty) - $riser_half}] \
                 [expr {$px + $riser_half}] [expr {max($py, $ty) + $riser_half}]]
             paint_box m4 {*}$stub
-            via3_at $px $ty
+            cut_at via3 $px $ty
             lappend obstacles $stub
         } else {
             set reach [expr {$py < $ty ? -$pad_half : $pad_half}]
@@ -579,7 +571,7 @@ proc build_channel {pins channel_bottom} {
             }
             lappend stubs $stub
             riser_m2 $px [expr {$py + $reach}] $ty
-            via2_at $px $ty
+            cut_at via2 $px $ty
         }
         dict lappend tracks $net $px
     }
@@ -675,7 +667,7 @@ proc build_core {} {
     lassign [gate_exit $upper left] pbias_x pbias_y
     set lower_gate_y [lindex [gate_exit $lower left] 1]
     paint_box m1 [expr {$pbias_x - $pad_half}] $lower_gate_y [expr {$pbias_x + $pad_half}] $pbias_y
-    via1_at $pbias_x $pbias_y
+    cut_at via1 $pbias_x $pbias_y
     lappend up [list [dict get $M2 g] $pbias_x $pbias_y m2]
     set x [expr {[ring_edge $upper left] + $body_inset}]
     body_tap $x [ring_edge $upper top]
@@ -760,7 +752,7 @@ proc build_core {} {
     paint_box m4 [expr {$x - $riser_half}] [expr {$in_y - $riser_half}] \
         [expr {$x + $riser_half}] [expr {$oy + $ty1 + $riser_half}]
     stack_at $x $in_y
-    via1_at $x $in_y
+    cut_at via1 $x $in_y
     lappend in_xs $x
     set plate_x $x
 
@@ -777,7 +769,7 @@ proc build_core {} {
         set out_y [expr {min($out_y, [lindex $column 2] - $pad_half)}]
     }
     set x [expr {$ox + ($px1 + $px2) / 2}]
-    via2_at $x $contact_y
+    cut_at via2 $x $contact_y
     if {$contact_y != $out_y} {riser_m2 $x $out_y $contact_y}
     set out_xs [list $x]
 
@@ -823,7 +815,7 @@ proc build_core {} {
             stack_at $gate_x $gate_y
             lappend up [list [dict get $device g] $gate_x $gate_y m4]
         }
-        mcon_at [expr {[ring_edge $frame left] + $body_inset}] [ring_edge $frame top]
+        cut_at mcon [expr {[ring_edge $frame left] + $body_inset}] [ring_edge $frame top]
         set rail_y [ring_edge $frame top]
     }
 
@@ -886,7 +878,7 @@ proc build_core {} {
     # The rail is taken down to the channel right of the tail.
     set body_x [expr {max($rail_right - $pad_half, $tail_right + $device_gap)}]
     paint_box m1 $rail_left [expr {$rail_y - $pad_half}] [expr {$body_x + $pad_half}] [expr {$rail_y + $pad_half}]
-    via1_at $body_x $rail_y
+    cut_at via1 $body_x $rail_y
     lappend down [list [dict get $M10 b] $body_x $rail_y m2]
 
     # M12
@@ -947,8 +939,8 @@ proc build_core {} {
     foreach column $output_columns {
         lassign $column x low high
         set y [expr {max($low + $pad_half, min($high - $pad_half, $out_y))}]
-        mcon_at $x $y
-        via1_at $x $y
+        cut_at mcon $x $y
+        cut_at via1 $x $y
         if {$y != $out_y} {riser_m2 $x $y $out_y}
         lappend out_xs $x
     }
@@ -1108,7 +1100,7 @@ if {[catch {
             set xs [lrange $track 1 end]
             if {[dict exists $riser_x $net]} {
                 lappend xs [dict get $riser_x $net]
-                via3_at [dict get $riser_x $net] $ty
+                cut_at via3 [dict get $riser_x $net] $ty
             }
             set xs [lsort -integer $xs]
             set left [expr {[lindex $xs 0] - $riser_half}]
