@@ -353,6 +353,22 @@ proc rise_to {frame column y} {
     riser_m2 $x $start $y
 }
 
+# Columns on NET are carried to height Y by MOVE (drop_to or rise_to, with any extra arguments),
+# the others are tied to the ring, and the gates are joined. Returns the x of each carried column.
+proc carry_columns {device frame net move y args} {
+    set xs {}
+    foreach column [dict get $frame columns] column_net [column_nets $device $frame] {
+        if {$column_net eq $net} {
+            $move $frame $column $y {*}$args
+            lappend xs [lindex $column 0]
+        } else {
+            tie_to_ring $frame $column
+        }
+    }
+    gate_bar $frame
+    return $xs
+}
+
 proc gate_bar {frame} {
     global column_half
     set y [dict get $frame gate_y]
@@ -647,16 +663,7 @@ proc build_core {} {
     set upper [mos_frame $upper_shape $upper_x $upper_y]
     set lower [mos_frame $lower_shape $lower_x $lower_y]
     foreach half [list $upper $lower] {
-        set nets [column_nets $M2 $half]
-        foreach column [dict get $half columns] net $nets {
-            if {$net eq $fold} {
-                drop_to $half $column 0
-                lappend spine_xs [lindex $column 0]
-            } else {
-                tie_to_ring $half $column
-            }
-        }
-        gate_bar $half
+        lappend spine_xs {*}[carry_columns $M2 $half $fold drop_to 0]
     }
     if {[dict get $M2 type] eq "pfet"} {
         paint_box nwell [expr {$upper_x + $ubx1}] [expr {-$strap_drop}] \
@@ -711,16 +718,7 @@ proc build_core {} {
     report_place M1 core [expr {$ox + $bx1}] [expr {$oy + $by1}]
     set m1_right [expr {$ox + $bx2}]
     set input [mos_frame $shape $ox $oy]
-    set input_nets [column_nets $M1 $input]
-    foreach column [dict get $input columns] net $input_nets {
-        if {$net eq $fold} {
-            rise_to $input $column 0
-            lappend spine_xs [lindex $column 0]
-        } else {
-            tie_to_ring $input $column
-        }
-    }
-    gate_bar $input
+    lappend spine_xs {*}[carry_columns $M1 $input $fold rise_to 0]
     lassign [gate_exit $input right] in_x in_y
     set in_xs [list $in_x]
     set x [ring_edge $input left]
@@ -893,15 +891,7 @@ proc build_core {} {
     place_cell M12 $cell $ox $oy
     report_place M12 core [expr {$ox + $bx1}] [expr {$oy + $by1}]
     set leak [mos_frame $shape $ox $oy]
-    foreach column [dict get $leak columns] net [column_nets $M12 $leak] {
-        if {$net eq $in} {
-            drop_to $leak $column $in_y 0
-            lappend in_xs [lindex $column 0]
-        } else {
-            tie_to_ring $leak $column
-        }
-    }
-    gate_bar $leak
+    lappend in_xs {*}[carry_columns $M12 $leak $in drop_to $in_y 0]
     lappend down [list [dict get $M12 g] {*}[gate_via $leak] m2]
     set x [expr {[ring_edge $leak left] + $body_inset}]
     body_tap $x [ring_edge $leak bottom]
@@ -919,15 +909,7 @@ proc build_core {} {
     place_cell M4 $cell $ox $oy
     report_place M4 core [expr {$ox + $bx1}] [expr {$oy + $by1}]
     set load [mos_frame $shape $ox $oy]
-    foreach column [dict get $load columns] net [column_nets $M4 $load] {
-        if {$net eq $out} {
-            drop_to $load $column $out_y
-            lappend out_xs [lindex $column 0]
-        } else {
-            tie_to_ring $load $column
-        }
-    }
-    gate_bar $load
+    lappend out_xs {*}[carry_columns $M4 $load $out drop_to $out_y]
     lappend up [list [dict get $M4 g] {*}[gate_via $load] m2]
     set x [expr {[ring_edge $load left] + $body_inset}]
     body_tap $x [ring_edge $load top]
