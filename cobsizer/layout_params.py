@@ -1,6 +1,7 @@
 from .spice import parse_subckt
 
-TERMINALS = {"nfet": ("d", "g", "s", "b"), "pfet": ("d", "g", "s", "b"), "mim": ("top", "bottom")}
+TERMINALS = {"nfet": ("d", "g", "s", "b"), "pfet": ("d", "g", "s", "b"), "mim": ("top", "bottom"),
+             "res": ("r0", "r1", "sub")}
 
 
 def _tcl_word(value):
@@ -21,6 +22,11 @@ def tcl_dict(text, cell):
             fields["l"] = device.params["l"]
             fields["nf"] = device.params["nf"]
             fields["finger_w"] = round(device.params["w"] / device.params["nf"], 6)
+            fields["model"] = device.model.removeprefix("sky130_fd_pr__")
+        elif device.kind == "res":
+            fields["w"] = device.params["w"]
+            fields["l"] = device.params["l"]
+            fields["model"] = device.model.removeprefix("sky130_fd_pr__")
         else:
             fields["w"] = device.params["w"]
             fields["l"] = device.params["l"]

@@ -10,9 +10,14 @@ class NetlistError(Exception):
 MOS_MODELS = {
     "sky130_fd_pr__nfet_01v8": "nfet",
     "sky130_fd_pr__pfet_01v8": "pfet",
+    "sky130_fd_pr__pfet_01v8_hvt": "pfet",
 }
 CAP_MODELS = {
     "sky130_fd_pr__cap_mim_m3_1": "mim",
+}
+# Poly resistors of one fixed width, named by it.
+RES_MODELS = {
+    "sky130_fd_pr__res_xhigh_po_0p35": 0.35,
 }
 
 
@@ -112,6 +117,16 @@ def _device(line, number):
         if set(values) != {"w", "l"}:
             raise NetlistError(f"{where}: W and L are both needed")
         values["m"] = int(_number(params.get("m", params.get("mf", "1")), where))
+    elif model in RES_MODELS:
+        if len(nets) != 3:
+            raise NetlistError(f"{where}: a poly resistor needs 3 nets, found {len(nets)}")
+        kind = "res"
+        if "l" not in params:
+            raise NetlistError(f"{where}: L is needed")
+        values = {"w": RES_MODELS[model], "l": _number(params["l"], where)}
+        values["m"] = int(_number(params.get("m", "1"), where))
+        if int(_number(params.get("mult", "1"), where)) != 1:
+            raise NetlistError(f"{where}: mult={params['mult']}; repeat the instance instead")
     else:
         raise NetlistError(f"{where}: model {model} is not a device the layout can draw")
     if values["m"] != 1:

@@ -28,7 +28,7 @@ def test_design_netlist_gives_every_device():
 def test_finger_width_and_nets():
     text = (CASES / "netlist_continued.spice").read_text()
     out = tcl_dict(text, "csa")
-    assert "M1 {type nfet w 24 l 0.5 nf 4 finger_w 6 d fold g in s vss b vss}" in out
+    assert "M1 {type nfet w 24 l 0.5 nf 4 finger_w 6 model nfet_01v8 d fold g in s vss b vss}" in out
     assert "Cf {type mim w 2.086 l 2.086 top in bottom out}" in out
 
 

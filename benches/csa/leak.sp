@@ -1,10 +1,10 @@
 * csa output baseline shift under sensor leakage
-.param ib=0.5u ik=10n
+.param ib=0.5u ik=10n cload=50f
 Vdd vdd 0 {vdd}
 Ib 0 ibias dc {ib}
 Ik 0 ikrum dc {ik}
 Cdet in 0 150f
-Cload out 0 50f
+Cload out 0 {cload}
 Ileak 0 in dc 0
 Xdut in out vdd 0 ikrum ibias csa
 .control

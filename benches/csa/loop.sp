@@ -1,10 +1,10 @@
 * csa open-loop gain by loop probe
-.param ib=0.5u ik=10n
+.param ib=0.5u ik=10n cload=50f
 Vdd vdd 0 {vdd}
 Ib 0 ibias dc {ib}
 Ik 0 ikrum dc {ik}
 Cdet in 0 150f
-Cload out 0 50f
+Cload out 0 {cload}
 Iprobe 0 in dc 0 ac 1
 Xdut in out vdd 0 ikrum ibias csa
 .control

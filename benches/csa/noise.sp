@@ -1,10 +1,10 @@
 * csa equivalent noise charge with 50 ns cr-rc weighting
-.param q=0.25f ib=0.5u ik=10n tau=50n
+.param q=0.25f ib=0.5u ik=10n tau=50n cload=50f
 Vdd vdd 0 {vdd}
 Ib 0 ibias dc {ib}
 Ik 0 ikrum dc {ik}
 Cdet in 0 150f
-Cload out 0 50f
+Cload out 0 {cload}
 Iinj 0 in dc 0 ac 1 pulse(0 {q/0.9n} 20n 0.1n 0.1n 0.8n)
 Xdut in out vdd 0 ikrum ibias csa
 

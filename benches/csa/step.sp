@@ -1,10 +1,10 @@
 * csa step response to 0.25 fc of holes
-.param q=0.25f ib=0.5u ik=10n tinj=20n
+.param q=0.25f ib=0.5u ik=10n tinj=20n cload=50f
 Vdd vdd 0 {vdd}
 Ib 0 ibias dc {ib}
 Ik 0 ikrum dc {ik}
 Cdet in 0 150f
-Cload out 0 50f
+Cload out 0 {cload}
 Iinj 0 in dc 0 pulse(0 {q/0.9n} {tinj} 0.1n 0.1n 0.8n)
 Xdut in out vdd 0 ikrum ibias csa
 

@@ -17,12 +17,6 @@ N 240 -140 240 -110 {}
 N 240 -380 240 -140 {}
 N 100 -380 240 -380 {}
 N 40 -380 100 -380 {}
-N 100 -380 100 -330 {}
-N 100 -300 130 -300 {}
-N 100 -270 100 -200 {}
-N 80 -200 100 -200 {}
-N 100 -200 100 -140 {}
-N 10 -200 40 -200 {}
 N 350 -460 380 -460 {}
 N 380 -430 380 -400 {}
 N 380 -400 440 -400 {}
@@ -33,7 +27,6 @@ N 380 -340 380 -200 {}
 N 380 -200 380 -110 {}
 N 380 -340 500 -340 {}
 N 500 -340 500 -290 {}
-N 500 -260 530 -260 {}
 N 500 -230 500 -200 {}
 N 500 -200 600 -200 {}
 N 600 -460 600 -200 {}
@@ -59,7 +52,6 @@ N 1400 -900 1520 -900 {}
 N 1520 -930 1520 -900 {}
 N 1520 -900 1520 -880 {}
 N 1520 -880 1520 -850 {}
-N 1520 -880 1560 -880 {}
 N 1600 -880 1630 -880 {}
 N 1280 -930 1280 -890 {}
 N 1280 -890 1280 -850 {}
@@ -104,41 +96,32 @@ N 1440 -220 1470 -220 {}
 N 1100 -220 1400 -220 {}
 N 1060 -220 1100 -220 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1420 -220 0 0 {name=M1 L=0.35 W=17 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -380 0 0 {name=M2 L=2 W=46 nf=23 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -220 0 0 {name=M3 L=0.5 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -380 0 0 {name=M2 L=3 W=15.84 nf=11 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 -220 0 0 {name=M3 L=0.5 W=8 nf=2 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -80 0 0 {name=M4 L=8 W=3 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -510 0 0 {name=Cf W=2.086 L=2.086 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 260 -80 0 1 {name=M5 L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 360 -80 0 0 {name=M6 L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -460 0 1 {name=M7 L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 820 -460 0 0 {name=M8 L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 820 -80 0 0 {name=M9 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 -80 0 0 {name=M6 L=8 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -460 0 1 {name=M7 L=3 W=1.44 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 820 -460 0 0 {name=M8 L=6 W=1.44 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 820 -80 0 0 {name=M9 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 -820 0 0 {name=M10 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1540 -820 0 1 {name=M11 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -960 0 1 {name=M12 L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1580 -880 0 0 {name=M13 L=5 W=25 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -960 0 0 {name=M14 L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -960 0 1 {name=M12 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1580 -880 0 0 {name=M13 L=5 W=30 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -960 0 0 {name=M14 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 -660 0 1 {name=M15 L=4 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 -660 0 0 {name=M16 L=4 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 480 -260 0 0 {name=M17 L=10 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 -260 0 0 {name=R17 L=50 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 620 -460 0 0 {name=M18 L=15 W=15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 80 -300 0 0 {name=M19 L=10 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 60 -200 0 1 {name=M20 L=15 W=15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 -50 0 0 {name=l1 lab=vss}
 C {lab_pin.sym} 380 -50 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} 210 -80 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 410 -80 0 1 {name=l4 lab=vss}
-C {lab_pin.sym} 60 -300 0 0 {name=l5 lab=vdd}
-C {lab_pin.sym} 130 -300 0 1 {name=l6 lab=vss}
-C {lab_pin.sym} 100 -140 0 1 {name=l7 lab=nbias}
-C {lab_pin.sym} 40 -230 0 0 {name=l8 lab=vss}
-C {lab_pin.sym} 40 -170 0 0 {name=l9 lab=vss}
-C {lab_pin.sym} 10 -200 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 380 -490 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 350 -460 0 0 {name=l12 lab=vdd}
 C {lab_wire.sym} 380 -200 0 0 {name=l13 lab=pdiode}
-C {lab_pin.sym} 460 -260 0 0 {name=l14 lab=vdd}
-C {lab_pin.sym} 530 -260 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 480 -260 0 0 {name=l14 lab=vdd}
 C {lab_wire.sym} 500 -200 0 0 {name=l16 lab=pbias}
 C {lab_pin.sym} 640 -490 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 640 -430 0 1 {name=l18 lab=vdd}
@@ -152,9 +135,9 @@ C {lab_pin.sym} 1280 -990 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 1520 -990 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 1250 -960 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 1550 -960 0 1 {name=l28 lab=vdd}
-C {lab_pin.sym} 1600 -910 0 1 {name=l29 lab=vss}
-C {lab_pin.sym} 1600 -850 0 1 {name=l30 lab=vss}
-C {lab_pin.sym} 1630 -880 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 1600 -910 0 1 {name=l29 lab=kg}
+C {lab_pin.sym} 1600 -850 0 1 {name=l30 lab=kg}
+C {lab_pin.sym} 1630 -880 0 1 {name=l31 lab=kg}
 C {lab_wire.sym} 1520 -900 0 0 {name=l32 lab=kg}
 C {lab_pin.sym} 1240 -820 0 0 {name=l33 lab=vref}
 C {lab_pin.sym} 1310 -820 0 1 {name=l34 lab=vss}
@@ -169,12 +152,13 @@ C {lab_pin.sym} 1580 -380 0 0 {name=l42 lab=pbias}
 C {lab_pin.sym} 1650 -380 0 1 {name=l43 lab=vdd}
 C {lab_wire.sym} 1520 -300 0 0 {name=l44 lab=fold}
 C {lab_pin.sym} 1580 -220 0 0 {name=l45 lab=vss}
-C {lab_pin.sym} 1650 -220 0 1 {name=l46 lab=vdd}
-C {lab_pin.sym} 1580 -80 0 0 {name=l47 lab=nbias}
+C {lab_pin.sym} 1650 -220 0 1 {name=l46 lab=fold}
+C {lab_pin.sym} 1580 -80 0 0 {name=l47 lab=ibias}
 C {lab_pin.sym} 1620 -50 0 1 {name=l48 lab=vss}
 C {lab_pin.sym} 1650 -80 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 1440 -190 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 1470 -220 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 1560 -880 0 0 {name=l52 lab=vdd}
 C {ipin.sym} 1060 -220 0 0 {name=p1 lab=in}
 C {opin.sym} 1800 -150 0 0 {name=p2 lab=out}
 C {iopin.sym} 0 -560 0 0 {name=p3 lab=vdd}

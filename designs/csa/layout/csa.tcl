@@ -5,7 +5,7 @@ set gds_file build/gds/csa.gds
 # M1, M2, M3, M4, Cf, the pair M10 and M11, M12 and the tail M15 and M16
 # form the core, which is placed by the procedures under CORE. The other
 # devices stand in rows below and above the core, listed from the core
-# outwards, so that the filter capacitors M13, M18 and M20 take the outermost
+# outwards, so that the filter capacitors M13 and M18 take the outermost
 # rows. A "room" slot is left empty with the width of the device named after
 # it.
 set core_devices {M1 M2 M3 M4 Cf M10 M11 M12 M15 M16}
@@ -15,8 +15,8 @@ set rows_below {
 }
 set rows_above {
     {M8 M9 M7 M6 M5}
-    {M17 M19}
-    {M18 M20}
+    {R17}
+    {M18}
 }
 
 # The pair keeps a slot for a dummy at each end and two slots for the second
@@ -25,8 +25,8 @@ set pair_slots {room:M10 M10 M11 room:M11 room:M11 room:M11}
 
 # Tracks in each channel from the bottom up, and the order in which risers
 # are given a place. Nets that are not listed follow in the order found.
-set track_order {vss kg ikrum vref ibias pdiode vdd pbias nbias}
-set riser_order {vss vdd kg pbias nbias vref ikrum ibias pdiode}
+set track_order {vss kg ikrum vref ibias pdiode vdd pbias}
+set riser_order {vss vdd kg pbias vref ikrum ibias pdiode}
 
 # DIMENSIONS
 # Lengths are in Magic internal units of 5 nm.
@@ -35,6 +35,9 @@ proc um {value} {
 }
 
 set device_gap [um 1.5]
+set well_gap [um 1.4]
+set spine_clearance [um 0.64]
+set gate_link_outside [um 1.5]
 set column_half [um 0.115]
 set contact_overhang [um 0.06]
 set pad_half [um 0.16]
@@ -145,7 +148,7 @@ proc layer_bbox {layer} {
 # Magic keeps a column of contacts as one area, so a chunk on the row of
 # contacts away from the gates spans the whole column. A bare cell has
 # metal contacts on its gates only, and its columns are the diffusion
-# contact strips met across the middle of the ring.
+# contact strips met across their own middle.
 proc measure_mos {cell type gate_side bare} {
     load $cell
     select top cell
@@ -156,7 +159,8 @@ proc measure_mos {cell type gate_side bare} {
         set gates [chunks_along mcon [expr {($y1 + $y2) / 2}] $x1 $x2]
         lassign $ring rx1 ry1 rx2 ry2
         set strip [expr {$type eq "nfet" ? "ndiffc" : "pdiffc"}]
-        set columns [chunks_along $strip [expr {($ry1 + $ry2) / 2}] $rx1 $rx2]
+        lassign [layer_bbox $strip] sx1 sy1 sx2 sy2
+        set columns [chunks_along $strip [expr {($sy1 + $sy2) / 2}] $rx1 $rx2]
     } else {
         set low [chunks_along mcon [expr {$y1 + 2}] $x1 $x2]
         set high [chunks_along mcon [expr {$y2 - 2}] $x1 $x2]
@@ -182,7 +186,7 @@ proc measure_mim {cell} {
 # DEVICE CELLS
 # One generated cell for each set of parameters. The generator's w is the
 # finger width.
-proc mos_cell {type finger_w l nf gate_side bare} {
+proc mos_cell {type model finger_w l nf gate_side bare} {
     global cells
     if {$gate_side eq "top"} {
         set contacts {topc 1 botc 0}
@@ -191,14 +195,14 @@ proc mos_cell {type finger_w l nf gate_side bare} {
     }
     set arguments [list w $finger_w l $l nf $nf guard 1 {*}$contacts]
     if {$bare} {lappend arguments viasrc 0 viadrn 0}
-    set key "$type $arguments"
+    set key "$model $arguments"
     if {![dict exists $cells $key]} {
-        set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 {*}$arguments]
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$arguments]
         set shape [measure_mos $cell $type $gate_side $bare]
         set columns [llength [dict get $shape columns]]
         set gates [llength [dict get $shape gates]]
         if {$columns != $nf + 1 || $gates != $nf} {
-            error "$type w $finger_w l $l nf $nf: found $columns contact columns and\
+            error "$model w $finger_w l $l nf $nf: found $columns contact columns and\
                 $gates gate contacts in a row"
         }
         dict set cells $key [list $cell $shape]
@@ -216,12 +220,45 @@ proc mim_cell {w l} {
     return [dict get $cells $key]
 }
 
+# A poly resistor is generated straight in its own n-well ring, which ties its body, and is
+# placed turned by 90 degrees, so that it lies along a row. The shape is given turned.
+proc res_cell {model w l} {
+    global cells
+    set key "$model $w $l"
+    if {![dict exists $cells $key]} {
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l guard 1 n_guard 1]
+        load $cell
+        select top cell
+        set bbox [box values]
+        set ring [property FIXED_BBOX]
+        lassign $bbox x1 y1 x2 y2
+        set ends {}
+        foreach half [list [list $x1 0 $x2 $y2] [list $x1 $y1 $x2 0]] {
+            box values {*}$half
+            select clear
+            select area m1
+            lassign [select bbox] mx1 my1 mx2 my2
+            lappend ends [list [expr {($mx1 + $mx2) / 2}] [expr {($my1 + $my2) / 2}]]
+        }
+        select clear
+        set turned [dict create cell $cell]
+        foreach item {bbox ring} box [list $bbox $ring] {
+            lassign $box bx1 by1 bx2 by2
+            dict set turned $item [list $by1 [expr {-$bx2}] $by2 [expr {-$bx1}]]
+        }
+        dict set turned ends [lmap end $ends {list [lindex $end 1] [expr {-[lindex $end 0]}]}]
+        dict set cells $key [list $cell $turned]
+    }
+    return [dict get $cells $key]
+}
+
 proc device_cell {device {gate_side top} {bare 0} {nf ""}} {
-    if {[dict get $device type] eq "mim"} {
-        return [mim_cell [dict get $device w] [dict get $device l]]
+    switch [dict get $device type] {
+        mim {return [mim_cell [dict get $device w] [dict get $device l]]}
+        res {return [res_cell [dict get $device model] [dict get $device w] [dict get $device l]]}
     }
     if {$nf eq ""} {set nf [dict get $device nf]}
-    return [mos_cell [dict get $device type] [dict get $device finger_w] \
+    return [mos_cell [dict get $device type] [dict get $device model] [dict get $device finger_w] \
         [dict get $device l] $nf $gate_side $bare]
 }
 
@@ -340,6 +377,15 @@ proc drop_to {frame column y {via 1}} {
     if {$via} {cut_at via1 $x $y}
 }
 
+# The same in metal2 from the column's contact, which keeps the wire a layer
+# further from the ring.
+proc drop_m2_to {frame column y} {
+    set end [column_contact $frame $column [strap_side $frame]]
+    set x [lindex $column 0]
+    cut_at via1 $x $end
+    riser_m2 $x $y $end
+}
+
 # A column leaves through the gate row in metal2 and runs on to height y.
 proc rise_to {frame column y} {
     global contact_overhang
@@ -389,14 +435,15 @@ proc gate_via {frame {side right}} {
 }
 
 # gate bar carried out past the ring
-proc gate_exit {frame side} {
+proc gate_exit {frame side {outside ""}} {
     global column_half pin_outside
+    if {$outside eq ""} {set outside $pin_outside}
     set y [dict get $frame gate_y]
     if {$side eq "left"} {
-        set x [expr {[ring_edge $frame left] - $pin_outside}]
+        set x [expr {[ring_edge $frame left] - $outside}]
         paint_box m1 $x [expr {$y - $column_half}] [dict get $frame gate_left] [expr {$y + $column_half}]
     } else {
-        set x [expr {[ring_edge $frame right] + $pin_outside}]
+        set x [expr {[ring_edge $frame right] + $outside}]
         paint_box m1 [dict get $frame gate_right] [expr {$y - $column_half}] $x [expr {$y + $column_half}]
     }
     return [list $x $y]
@@ -475,7 +522,28 @@ proc mos_pins {device shape ox oy} {
     return $pins
 }
 
+# A resistor's ends take a via where they are, and its body is taken from the top left of the
+# ring.
+proc res_pins {device shape ox oy} {
+    global body_inset
+    set pins {}
+    foreach end [dict get $shape ends] net [list [dict get $device r0] [dict get $device r1]] {
+        lassign $end x y
+        cut_at via1 [expr {$ox + $x}] [expr {$oy + $y}]
+        lappend pins [list $net [expr {$ox + $x}] [expr {$oy + $y}] m2]
+    }
+    lassign [dict get $shape ring] x1 y1 x2 y2
+    set body_x [expr {$ox + $x1 + $body_inset}]
+    set body_y [expr {$oy + $y2}]
+    body_tap $body_x $body_y
+    lappend pins [list [dict get $device sub] $body_x $body_y m2]
+    return $pins
+}
+
 proc pin_nets {device} {
+    if {[dict get $device type] eq "res"} {
+        return [lsort -unique [list [dict get $device r0] [dict get $device r1] [dict get $device sub]]]
+    }
     return [concat [strap_nets $device] [dict get $device g] [dict get $device b]]
 }
 
@@ -483,6 +551,9 @@ proc pin_nets {device} {
 proc footprint {device shape} {
     global strap_drop strap_pitch riser_half
     lassign [dict get $shape bbox] x1 y1 x2 y2
+    if {[dict get $device type] eq "res"} {
+        return [list $x1 $y1 $x2 $y2]
+    }
     set count [llength [strap_nets $device]]
     if {$count > 0} {
         set low [expr {[lindex [dict get $shape ring] 1] - $strap_drop - ($count - 1) * $strap_pitch - $riser_half}]
@@ -516,7 +587,12 @@ proc place_row {row row_top where} {
         lassign [footprint $device $shape] bx1 by1 bx2 by2
         set ox [expr {$x - $bx1}]
         set oy [expr {$row_top - $by2}]
-        if {![string match room:* $slot]} {
+        if {[string match room:* $slot]} {
+        } elseif {[dict get $device type] eq "res"} {
+            place_cell $name $cell $ox $oy 90
+            report_place $name $where [expr {$ox + $bx1}] [expr {$oy + $by1}]
+            lappend pins {*}[res_pins $device $shape $ox $oy]
+        } else {
             place_cell $name $cell $ox $oy
             report_place $name $where [expr {$ox + $bx1}] [expr {$oy + $by1}]
             lappend pins {*}[mos_pins $device $shape $ox $oy]
@@ -610,13 +686,16 @@ proc riser_is_free {x y1 y2 obstacles} {
 
 # CORE
 # M2 is drawn in two halves, the lower one mirrored, around one drain strap,
-# the spine, which M3 joins from above and M1 from below. LVS merges the
+# the spine, which M3 joins from above and M1 from below. The halves keep
+# their wells apart, so that the spine runs over the substrate and not over
+# a well on vdd. LVS merges the
 # parallel halves. The input runs in one metal1 wire at the height of M1's
 # gate row and the output in one metal2 bus at the top of Cf, with Cf and the
 # pair standing between them, M12 under the wire and M4 over the bus. The
 # tail M16 hangs under the pair, which keeps ks a short metal1 wire.
 proc build_core {} {
-    global devices core_devices pair_slots row_margin device_gap strap_drop strap_pitch
+    global devices core_devices pair_slots row_margin device_gap well_gap spine_clearance gate_link_outside
+    global strap_drop strap_pitch
     global pad_half column_half body_inset input_room plate_lift plate_contact riser_half
 
     foreach name $core_devices {
@@ -653,9 +732,9 @@ proc build_core {} {
     lassign [dict get $lower_shape bbox] lbx1 lby1 lbx2 lby2
     lassign [dict get $lower_shape ring] lrx1 lry1 lrx2 lry2
     set upper_x [expr {$row_margin - $ubx1}]
-    set upper_y [expr {$strap_drop - $ury1}]
+    set upper_y [expr {$spine_clearance - $uby1}]
     set lower_x [expr {$upper_x + $urx1 - $lrx1}]
-    set lower_y [expr {-$strap_drop - $lry2}]
+    set lower_y [expr {-$spine_clearance - $lby2}]
     place_cell M2_upper $upper_cell $upper_x $upper_y
     place_cell M2_lower $lower_cell $lower_x $lower_y
     report_place "M2 upper half" core [expr {$upper_x + $ubx1}] [expr {$upper_y + $uby1}]
@@ -663,16 +742,13 @@ proc build_core {} {
     set upper [mos_frame $upper_shape $upper_x $upper_y]
     set lower [mos_frame $lower_shape $lower_x $lower_y]
     foreach half [list $upper $lower] {
-        lappend spine_xs {*}[carry_columns $M2 $half $fold drop_to 0]
-    }
-    if {[dict get $M2 type] eq "pfet"} {
-        paint_box nwell [expr {$upper_x + $ubx1}] [expr {-$strap_drop}] \
-            [expr {min($upper_x + $ubx2, $lower_x + $lbx2)}] $strap_drop
+        lappend spine_xs {*}[carry_columns $M2 $half $fold drop_m2_to 0]
     }
 
-    # gate rows joined on the left
-    lassign [gate_exit $upper left] pbias_x pbias_y
-    set lower_gate_y [lindex [gate_exit $lower left] 1]
+    # gate rows joined on the left, far enough out that the link stays clear
+    # of the spine
+    lassign [gate_exit $upper left $gate_link_outside] pbias_x pbias_y
+    set lower_gate_y [lindex [gate_exit $lower left $gate_link_outside] 1]
     paint_box m1 [expr {$pbias_x - $pad_half}] $lower_gate_y [expr {$pbias_x + $pad_half}] $pbias_y
     cut_at via1 $pbias_x $pbias_y
     lappend up [list [dict get $M2 g] $pbias_x $pbias_y m2]
@@ -684,12 +760,13 @@ proc build_core {} {
     lappend down [list [dict get $M2 b] $x [ring_edge $lower bottom] m2]
 
     # M3
-    # M3 shares the upper half's well. Its output column leaves across the
-    # fold column in metal2, and its gate is taken up at the left end, clear
-    # of the output bus.
+    # M3 stands in a well of its own right of the upper half, so that its
+    # body can sit on its source. Its output column leaves across the fold
+    # column in metal2, and its gate is taken up at the left end, clear of
+    # the output bus.
     lassign [device_cell $M3 top 1] cell shape
     lassign [dict get $shape bbox] bx1 by1 bx2 by2
-    set ox [expr {$upper_x + $ubx2 - $bx1}]
+    set ox [expr {$upper_x + $ubx2 + $well_gap - $bx1}]
     set oy [expr {$strap_drop - [lindex [dict get $shape ring] 1]}]
     place_cell M3 $cell $ox $oy
     report_place M3 core [expr {$ox + $bx1}] [expr {$oy + $by1}]
@@ -698,13 +775,16 @@ proc build_core {} {
     set cascode_nets [column_nets $M3 $cascode]
     foreach column [columns_of $cascode $cascode_nets $fold] {
         drop_to $cascode $column 0
+        if {[dict get $M3 b] eq $fold} {tie_to_ring $cascode $column}
         lappend spine_xs [lindex $column 0]
     }
     gate_bar $cascode
     lappend up [list [dict get $M3 g] {*}[gate_via $cascode left] m2]
-    set x [ring_edge $cascode left]
-    body_tap $x [ring_edge $cascode top]
-    lappend up [list [dict get $M3 b] $x [ring_edge $cascode top] m2]
+    if {[dict get $M3 b] ne $fold} {
+        set x [ring_edge $cascode left]
+        body_tap $x [ring_edge $cascode top]
+        lappend up [list [dict get $M3 b] $x [ring_edge $cascode top] m2]
+    }
 
     # M1
     # M1 keeps input_room of free space to the spine and to the lower half,
@@ -959,7 +1039,7 @@ if {[catch {
         if {[lsearch -exact $placed $name] < 0} {
             error "device $name has no place"
         }
-        if {[dict get $device type] ni {nfet pfet mim}} {
+        if {[dict get $device type] ni {nfet pfet mim res}} {
             error "device $name has type [dict get $device type], which the layout cannot draw"
         }
     }
