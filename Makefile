@@ -69,7 +69,7 @@ CROSSINGS := build/corners/crossings.toml
 corners: layout
 	@mkdir -p build/corners
 	cobsizer crossings signoff/csa.limits.toml > $(CROSSINGS)
-	@for bench in step noise loop; do \
+	@for bench in step noise loop supply; do \
 	  signoff sim $(CROSSINGS) $$bench --samples 0 > build/corners/$$bench.txt 2>&1 || exit 1; \
 	  table=build/signoff/csa-crossings.sim.$$bench/spec/table.md; \
 	  test -s $$table || { echo "corners: no table from the $$bench testbench" >&2; exit 1; }; \

@@ -2,7 +2,8 @@ Design review
 =============
 
 Three readers went through the plan of cobsizer before the first block was built, and a second
-reading added three cases. Each finding keeps its failing case, its severity, the fix, and the test
+reading added three cases. Probes of the extracted v0 cell then found faults that no row caught,
+and the plan and the specification were changed for them (DR9 to DR13). Each finding keeps its failing case, its severity, the fix, and the test
 or run that covers it. A row whose part is not built yet names the step that will bring its test.
 
 Findings of the plan review
@@ -113,3 +114,59 @@ Cases of the second review
        must hold its output within that range.
      - The rows return_time_ikrum_low and peak_output_ikrum_high of signoff/csa.toml. The bandgap
        part stays open as cobsizer:bandgap:ikrum.
+
+Findings on the extracted v0 cell
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR9
+     - Supply ripple reaches the output. Cg13 held kg against vss while M12 and M14 take their
+       gate-source voltage from vdd, M3's well sat on vdd, and the bias filters' resistors coupled
+       vdd into ibias, nbias and pbias. The extracted v0 cell gave +3.3 dB from vdd to out at
+       ss_rclow_1v62_125 with 50 fF.
+     - high
+     - The binding row supply_rejection (at most -20 dB from 1 kHz to 10 MHz at 10 and 50 fF).
+       Cg13 is an accumulation pfet from kg to vdd, M3 a pfet_01v8_hvt on a well of its own source,
+       the pbias filter a res_xhigh_po_0p35 over a well on vdd, the nbias filter removed, and M2
+       11 fingers in strong inversion. The extracted v1 cell gives -21.0 dB worst.
+     - benches/csa/supply.sp and the row at every corner in ``signoff run``.
+       tests/test_supply_measure.py holds the measure: a flat -20 dB divider reads -20 dB within
+       0.1 dB, a resonance at 9.50 MHz and one at 10.48 MHz agree with the worst in-band gain
+       worked in the test within 0.5 dB, and a cell that leaves out undriven prints no figure.
+   * - DR10
+     - A supply row weighted by the 50 ns shaper passes a v0 that has -7.2 dB at 10 kHz, because
+       the pixel's discriminator has no shaper.
+     - high
+     - psr_db is the unweighted gain, at both loads, and a stretch row supply_rejection_wideband
+       reads it up to 100 MHz.
+     - As DR9. The stretch row reads -10.0 dB, because the loop peaks near 30 MHz at 10 fF.
+   * - DR11
+     - An unloaded output rings: 105.6 % peak and 8.2 % overshoot at ss_rchigh_1v62_m40.
+     - high
+     - The load is stated as 10 to 50 fF. Every testbench takes ``.param cload=50f``, and the row
+       peak_output_light_load holds the peak at 10 fF.
+     - The row at every corner in ``signoff run``: 98.6 % worst (v0 99.2 %).
+   * - DR12
+     - The device generator already draws a tap ring around M1, so a check for a closed ring would
+       pass on v0 and a deleted ring of the project's own would not be caught.
+     - high
+     - M1 drawn without the generator's ring, inside the project's own ring of one procedure call.
+     - Comes with the guard-ring issue: the layout check's generated cases and the
+       guard_ring_deleted fault. Open in signoff/pending.
+   * - DR13
+     - A pfet Cg13 with its gate on kg sits in weak inversion at M14's gate-source voltage and gives
+       0.37 to 0.43 pF, which doubles the slow-loop undershoot, and a sizing from Cox·W·L overstates
+       Lf 2.5 times.
+     - medium
+     - M13 is used in accumulation (gate on vdd, channel and well on kg), 30/5 um in six fingers, and
+       sized from cgg at its own bias: 1.08 to 1.23 pF over the 13 corners.
+     - The hand sizing note gives Cg13 and vdd - kg at each corner from the schematic's operating
+       point. The operating-point check holds it once the sizing issue brings it.

@@ -3,10 +3,12 @@
 cobsizer designs the charge-sensitive amplifier (CSA) of a photon-counting pixel on SKY130 with
 the 1.8 V devices, from 1.62 to 1.98 V and -40 to 125 °C. The CSA is a single-ended folded cascode
 with an NMOS input device, a 10 fF cap_mim_m3_1 feedback capacitor Cf and Krummenacher feedback,
-whose tail current Ikrum will come from a sub-1 V bandgap beside the matrix. The v0 block is sized
-by hand (designs/csa/hand_sizing.md), drawn in xschem, laid out from a Magic Tcl script and signed
-off after extraction. The Python package `cobsizer` will size it from gm/ID tables; today it gives
-the layout script its device sizes.
+whose tail current Ikrum will come from a sub-1 V bandgap beside the matrix. The block is sized by
+hand (designs/csa/hand_sizing.md), drawn in xschem, laid out from a Magic Tcl script and signed
+off after extraction. v1 repairs v0 for supply rejection: the slow loop's capacitor Cg13 is an
+accumulation-mode pfet on vdd, the cascode M3 sits in a well on its own source, the pbias filter
+is a poly resistor over a well on vdd, and the nbias filter is gone. The Python package `cobsizer`
+will size the CSA from gm/ID tables; today it gives the layout script its device sizes.
 
 ## Commands
 
@@ -31,48 +33,59 @@ signoff/pending, which is printed at the end of `make test`.
 | port | direction | description |
 |---|---|---|
 | in | input | detector node, 150 fF to ground in the testbenches |
-| out | output | CSA output, loaded with 50 fF in the testbenches (the largest load allowed) |
-| vdd | supply | 1.62 to 1.98 V |
+| out | output | CSA output, loaded with 10 to 50 fF, `cload` in the testbenches (50 fF by default) |
+| vdd | supply | 1.62 to 1.98 V, shared by the matrix |
 | vss | supply | ground and substrate |
 | ikrum | current input | Krummenacher tail current, 10 nA, from an ideal source in the testbenches |
 | ibias | current input | core bias current, 0.5 uA, from an ideal source in the testbenches |
 
 ## Results
 
-The figures below come from `signoff run signoff/csa.toml` on the design of commit 81a5447, on
+The figures below come from `signoff run signoff/csa.toml` on the design of commit e786c82, on
 the netlist extracted by Magic with wiring capacitance, at the 13 corners of the specification.
 The run ended with SIGNOFF PASS. Magic's full DRC and the KLayout deck found no violation, LVS
-matched 21 devices and 6 ports, and the cell measures 65.9 by 77.4 um (5097 um² in the LVS
-figure) with 259 fF of wiring.
+matched 19 devices and 6 ports, and the cell measures 58.4 by 71.8 um (4192 um² in the LVS
+figure) with 254 fF of wiring.
 
 | row | limit | worst | corner | tt_1v80_27 | best |
 |---|---|---|---|---|---|
-| open_loop_gain | ≥ 40 dB | 68.1 dB | ss_rchigh_1v62_125 | 70.1 dB | 71.0 dB |
-| peak_output | 80 to 105 % | 88.1 % | ss_rclow_1v62_125 | 91.0 % | 93.3 % |
-| rise_time | ≤ 25 ns | 18.7 ns | ss_rclow_1v62_125 | 12.9 ns | 9.6 ns |
-| return_time | ≤ 1000 ns | 602 ns | ff_rchigh_1v62_125 | 403 ns | 284 ns |
-| enc | ≤ 200 e- | 147 e- | ff_rchigh_1v62_125 | 127 e- | 114 e- |
-| power | ≤ 30 uW | 26.0 uW | ff_rchigh_1v98_125 | 23.3 uW | 20.6 uW |
-| peak_output_mismatch | 80 to 105 %, 10 samples | 90.2 % | tt_1v80_27 | | 91.6 % |
-| return_time_mismatch | ≤ 1000 ns, 10 samples | 420 ns | tt_1v80_27 | | 391 ns |
-| return_time_ikrum_low | ≤ 1000 ns at 8.5 nA | 704 ns | ff_rchigh_1v62_125 | | 331 ns |
-| peak_output_ikrum_high | 80 to 105 % at 11.5 nA | 87.5 % | ss_rclow_1v62_125 | | 93.0 % |
+| open_loop_gain | ≥ 40 dB | 67.2 dB | ff_rchigh_1v62_125 | 69.9 dB | 70.3 dB |
+| peak_output | 80 to 105 % | 87.7 % | ss_rclow_1v62_125 | 90.7 % | 93.0 % |
+| rise_time | ≤ 25 ns | 19.9 ns | ss_rclow_1v62_125 | 13.8 ns | 10.3 ns |
+| return_time | ≤ 1000 ns | 613 ns | ff_rchigh_1v62_125 | 404 ns | 285 ns |
+| enc | ≤ 200 e- | 146 e- | ss_rclow_1v62_125 | 126 e- | 113 e- |
+| power | ≤ 30 uW | 25.9 uW | ff_rchigh_1v98_125 | 23.2 uW | 20.5 uW |
+| peak_output_mismatch | 80 to 105 %, 10 samples | 90.1 % | tt_1v80_27 | | 91.3 % |
+| return_time_mismatch | ≤ 1000 ns, 10 samples | 427 ns | tt_1v80_27 | | 399 ns |
+| supply_rejection | ≤ -20 dB, 10 and 50 fF | -21.0 dB | ss_rclow_1v62_125, 10 fF | -24.6 dB (10 fF), -25.3 dB (50 fF) | -26.1 dB |
+| peak_output_light_load | 80 to 105 % at 10 fF | 98.6 % | ss_rchigh_1v62_m40 | 95.4 % | 92.1 % |
+| return_time_ikrum_low | ≤ 1000 ns at 8.5 nA | 719 ns | ff_rchigh_1v62_125 | 475 ns | 333 ns |
+| peak_output_ikrum_high | 80 to 105 % at 11.5 nA | 87.1 % | ss_rclow_1v62_125 | 90.2 % | 92.8 % |
 
-The stretch rows gate nothing. The spread of the return time over 30 samples is 0.028 (limit
-0.05) and is met. The peak against a fixed 25 mV runs from 76 to 109 %, because the MIM capacitor
-itself moves by +21 and -18 % over the cap corners. The baseline moves by 36 to 52 mV for 5 nA of
-leakage (limit 10 mV), because Rf of a 10 nA Krummenacher pair is near 15 MOhm.
+The supply rejection of v0 was +3.3 dB at ss_rclow_1v62_125 with 50 fF (`signoff sim
+signoff/csa.toml supply` on the extracted cell of commit 86fee8c), and its light-load peak 99.2 %.
+The repair took 24 dB. Against v0 the rise time lost 1.2 ns of its margin and the open-loop gain
+0.9 dB, and the other binding rows moved by less than half a point. What carried the ripple, and
+what each fix gives, is in the hand sizing note.
+
+The stretch rows gate nothing. The spread of the return time over 30 samples is 0.031 (limit
+0.05) and is met. The gain from vdd to `out` up to 100 MHz reaches -10.0 dB at sf_1v62_m40 with
+10 fF, because the loop peaks near 30 MHz at the light load. The peak against a fixed 25 mV runs
+from 76 to 109 %, because the MIM capacitor itself moves by +21 and -18 % over the cap corners.
+The baseline moves by 37 to 54 mV for 5 nA of leakage (limit 10 mV), because Rf of a 10 nA
+Krummenacher pair is near 15 MOhm.
 
 Both planted faults are caught. Cf doubled gives a peak of 46 to 50 %, and the Ikrum mirror cut
-tenfold gives return times from 2126 ns to the 3000 ns run length.
+tenfold gives return times from 2207 ns to the 3000 ns run length.
 
-`make corners` ran the step, noise and loop testbenches on the same extracted netlist at all 135
-crossings of process, passive corner, supply and temperature. Every binding row held. The worst
-figures there were 87.7 % peak (ff_rclow_1v62_125), 18.9 ns rise (fs_rclow_1v62_125), 604 ns return
-(sf_rchigh_1v80_125), 147 e- ENC and 67.3 dB gain, so the 13 corners are within 0.4 points and
-0.2 ns of the worst crossing.
+`make corners` ran the step, noise, loop and supply testbenches on the same extracted netlist at
+all 135 crossings of process, passive corner, supply and temperature (6 minutes on 8 cores).
+Every binding row held. The worst figures there were 86.9 % peak (sf_rclow_1v62_125), 20.1 ns
+rise (fs_rclow_1v62_125), 616 ns return (sf_rchigh_1v62_125), 147 e- ENC, 67.2 dB gain and
+-20.8 dB supply rejection (sf_rclow_1v62_125, 10 fF), so the 13 corners are within 0.8 points,
+0.2 ns and 0.2 dB of the worst crossing.
 
-We checked the wiring resistance once with `parasitics = "rc"` on the layout of commit bc8c683.
+We checked the wiring resistance once with `parasitics = "rc"` on the v0 layout of commit bc8c683.
 The worst rise time grew from 19.7 to 20.3 ns and the peak moved from 89.7 to 89.6 %. The sign-off
 keeps capacitance only, because each testbench then stays within its CPU budget.
 
@@ -93,6 +106,7 @@ On 2 cores (`taskset -c 0,1`), `.ci/run` in a fresh clone with an empty HOME too
 The Verilog-A model holds the core as one transconductance with its output pole, Cf with the
 extracted in-to-out coupling, the Krummenacher pair as a tanh of the output excursion behind the
 pole of its common source, and the slow loop of the diode, Cg13 and the leakage device. Its
-constants come from the tt operating point of the schematic. At tt it gave 91.3 % peak, 11.9 ns
-rise and 389 ns return against 91.0 %, 12.9 ns and 403 ns of the extracted cell (the test allows
-5, 20 and 20 %). It is not a corner model, because its Cf does not follow the cap corners.
+constants come from the tt operating point of the v0 schematic and were not fitted again for v1.
+At tt it gave 91.3 % peak, 11.9 ns rise and 389 ns return against 90.7 %, 13.8 ns and 405 ns of
+the extracted v1 cell (the test allows 5, 20 and 20 %). It is not a corner model, because its Cf
+does not follow the cap corners, and it models no supply.
