@@ -89,8 +89,9 @@ We checked the wiring resistance once with `parasitics = "rc"` on the v0 layout 
 The worst rise time grew from 19.7 to 20.3 ns and the peak moved from 89.7 to 89.6 %. The sign-off
 keeps capacitance only, because each testbench then stays within its CPU budget.
 
-On 2 cores (`taskset -c 0,1`), `.ci/run` in a fresh clone with an empty HOME took 122 s on commit
-9fb60fe, of which 112 s went to `make test`, and ran 134 ngspice runs in the sign-off.
+On 2 cores (`taskset -c 0,1`), `.ci/run` in a fresh clone with an empty HOME took 268 s on commit
+8f71589, of which 251 s went to `make test`, and ran 173 ngspice runs in the sign-off (v0 took 122
+s with 134 runs, before the supply testbench and the light-load row).
 
 ## Views
 
