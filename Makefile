@@ -2,9 +2,14 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout views signoff test corners clean
+.PHONY: all tables netlist layout views signoff test corners clean
 
 all: netlist layout views signoff
+
+# TABLES
+# A corner is built again only when its header no longer matches the kit, ngspice or the generator.
+tables:
+	$(PYTHON) -m cobsizer.cli tables --out build/tables
 
 # NETLIST
 netlist: designs/csa/csa.spice
@@ -55,7 +60,7 @@ build/lef/csa.lef: build/gds/csa.gds designs/csa/layout/lef.tcl
 signoff: layout views
 	signoff run signoff/csa.toml
 
-test: layout views
+test: tables layout views
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/csa.toml; status=$$?; \
 	echo "OPEN ITEMS (signoff/pending)"; grep -vE '^\s*(#|$$)' signoff/pending || true; \

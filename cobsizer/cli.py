@@ -30,6 +30,45 @@ def _crossings(args):
     print(f"cobsizer: {count} crossings besides the locked corners", file=sys.stderr)
 
 
+def _tables(args):
+    from .kit import KitError
+    from .tables import TableError, build
+    # Every corner at once by default: five runs on two cores in three rounds would leave one core idle.
+    jobs = args.jobs or len(args.corners)
+    try:
+        failures = build(args.out, args.corners, args.temps, args.lengths, jobs, args.kit)
+    except (KitError, TableError) as error:
+        raise SystemExit(f"cobsizer: tables: {error}")
+    for message in failures:
+        print(f"cobsizer: {message}", file=sys.stderr)
+    if failures:
+        raise SystemExit(1)
+
+
+def _window(args):
+    import tomllib
+    from .equations import Corner, EquationError, ikrum_window
+    try:
+        with open(args.core, "rb") as handle:
+            core = tomllib.load(handle)
+    except OSError as error:
+        raise SystemExit(f"cobsizer: cannot read {args.core}: {error.strerror}")
+    except tomllib.TOMLDecodeError as error:
+        raise SystemExit(f"cobsizer: {args.core}: not TOML ({error})")
+    try:
+        sides = {}
+        for side in ("peak", "return"):
+            tables = core.get(side)
+            if not isinstance(tables, list) or not tables:
+                raise EquationError(f"no [[{side}]] corner")
+            sides[side] = [Corner(**table) for table in tables]
+        low, high, low_name, high_name = ikrum_window(sides["peak"], sides["return"])
+    except (EquationError, TypeError) as error:
+        raise SystemExit(f"cobsizer: {args.core}: {error}")
+    print(f"Ikrum window {low * 1e9:.2f} to {high * 1e9:.2f} nA: the return row sets the low edge at "
+          f"{low_name}, the peak row the high edge at {high_name}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cobsizer", description="Sizing and views of the SKY130 pixel CSA.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -43,6 +82,21 @@ def main(argv=None):
     crossings.add_argument("limits")
     crossings.add_argument("--config", default="signoff/csa.toml")
     crossings.set_defaults(run=_crossings)
+
+    from .kit import CORNERS, KIT
+    from .tables import LENGTHS, TEMPERATURES
+    tables = commands.add_parser("tables", help="gm/ID tables of the 1.8 V transistors from ngspice")
+    tables.add_argument("--out", default="build/tables")
+    tables.add_argument("--corners", nargs="+", default=list(CORNERS))
+    tables.add_argument("--temps", nargs="+", type=float, default=list(TEMPERATURES))
+    tables.add_argument("--lengths", nargs="+", type=float, default=list(LENGTHS))
+    tables.add_argument("--jobs", type=int, default=0, help="corners run at once, one single-threaded ngspice each (default: all)")
+    tables.add_argument("--kit", default=KIT)
+    tables.set_defaults(run=_tables)
+
+    window = commands.add_parser("window", help="Ikrum window of a core from its figures at the corners")
+    window.add_argument("core", help="TOML with [[peak]] and [[return]] corners")
+    window.set_defaults(run=_window)
 
     args = parser.parse_args(argv)
     args.run(args)

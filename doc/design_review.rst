@@ -26,16 +26,24 @@ Findings of the plan review
      - The peak equation carries the ballistic factor, the feedback parasitics and the corner's
        Cf. Ikrum is chosen inside the window of the peak row at -40 °C with cap low and the return
        row at 125 °C with cap high. Cg13 is kept near 1 pF.
-     - v0 by hand: the window was simulated on the schematic at both corners (6 to 45 nA) and
-       Ikrum set to 10 nA, see the hand sizing note. The equation test against a two-pole deck and
-       the runs at the window edges ±20 % come with the equations and sizing issues.
+     - By hand: the window was simulated on the schematic at both corners (v1: 6.2 to beyond
+       64 nA) and Ikrum set to 10 nA, see the hand sizing note. tests/test_equations.py holds the
+       ballistic factor against a two-pole deck at x = 0.05, 0.2 and 0.5 and the loop's peak
+       against an ideal CSA deck with and without the pair's lag, each within 1 %
+       (test_ballistic_factor_against_a_two_pole_deck, test_loop_peak_against_an_ideal_csa_deck),
+       and the window's edges, its narrowest corner in either order and the cases just past each
+       limit. The runs at the window edges ±20 % come with the sizing issue.
    * - DR2
      - Corner predictions keyed on gm/ID, which moves with temperature. gm/ID = 25 has no entry
        at 125 °C, and M1's gm is overstated by 23 to 31 % there.
      - high
      - The lookup is keyed on gm/ID or ID/W. Every corner is predicted from the fixed device's ID/W.
-     - Comes with the tables issue: gm of M1 and M10 predicted at ss, 125 °C within 2 % of an
-       operating point, and gm_id=25 at 125 °C raising.
+     - tests/test_tables.py: test_dr2_ceilings_of_the_review_case (35.32, 27.43 and 20.62 against
+       35.3, 27.4 and 20.6), test_dr2_gm_id_above_the_ceiling_at_125_raises (one line naming the
+       ceiling, just above raises and just below does not), test_dr2_corner_gm_is_predicted_from_id_w
+       (M1-like and M10-like devices sized at tt, 27 °C and predicted at ss, 125 °C within 2 % of an
+       operating point, where a fixed gm/ID would be 25 and 31 % high) and
+       test_lowest_ceiling_in_either_order.
    * - DR3
      - The return time read by a measure on the last crossing returns the leading edge, or fails
        and voids the run, so the tenfold Ikrum cut is never caught.
@@ -51,8 +59,10 @@ Findings of the plan review
        wrong.
      - high
      - option temp is set after every reset, and each sweep checks the temperature ngspice reports.
-     - Comes with the tables issue: one point per temperature against a .temp deck within 0.5 %,
-       and a planted patch that moves option temp before the reset.
+     - tests/test_tables.py: test_dr4_each_temperature_matches_a_single_temperature_deck (1.051,
+       15.63 and 149.8 nA within 0.5 %) and test_dr4_temperature_set_before_the_reset_fails_the_build,
+       which applies tests/faults/temperature_before_reset.patch to a copy of the package and must
+       see the build stop with one line and write no table.
    * - DR5
      - xschem without the kit's rcfile and -o drops the sky130 symbols or comments out the top
        subcircuit, and its first line holds an absolute path.
@@ -74,14 +84,17 @@ Findings of the plan review
      - medium
      - The tool writes the initialisation into every run folder and reads nothing from HOME.
        opcheck matches extracted devices by type and nets.
-     - The testbench harness of tests/benchrun.py already writes it. The two-finger test comes with
-       the tables issue and the case netlists with the opcheck part of the sizing issue.
+     - tests/test_tables.py: test_dr7_two_fingers_match_the_table_built_without_home (a 10 um,
+       two-finger device against the table built with HOME unset, within 1 %) and
+       test_dr7_run_without_the_kit_initialisation_fails_the_build, with
+       tests/faults/spice_init_without_hsa.patch. The opcheck's case netlists come with the sizing
+       issue.
    * - DR8
      - Noise at every table point costs an hour and a half.
      - medium
      - Noise on a coarse subgrid, stored as its own table.
-     - Comes with the tables issue: time make tables, and one noise point against a fresh .noise
-       deck.
+     - tests/test_tables.py: test_dr8_noise_point_matches_a_fresh_noise_deck (1 kHz, 1 MHz and
+       1 GHz within 1 %). `make tables` took 185 s on 2 cores, as the README records.
 
 Cases of the second review
 --------------------------

@@ -1,0 +1,89 @@
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+KIT = "sky130A"
+LIBRARY = "libs.tech/combined/sky130.lib.spice"
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+SPICE_INIT = "set ngbehavior=hsa\nset num_threads=1\n"
+
+
+class KitError(Exception):
+    pass
+
+
+def kit_root(kit=KIT):
+    """The kit folder under $PDK_ROOT, checked to be sky130A with its combined model library."""
+    if kit != KIT:
+        raise KitError(f"kit {kit} is not {KIT}, the only kit the tables are built for")
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise KitError("PDK_ROOT is not set")
+    root = Path(pdk) / kit
+    if not (root / LIBRARY).is_file():
+        raise KitError(f"no {LIBRARY} under $PDK_ROOT/{kit}")
+    return root
+
+
+def model_files(corner):
+    """Files of the combined library that define the 1.8 V transistors at a corner, relative to the kit."""
+    if corner not in CORNERS:
+        raise KitError(f"corner {corner} is not one of {' '.join(CORNERS)}")
+    folder = Path(LIBRARY).parent
+    return [LIBRARY] + [str(folder / "continuous" / name) for name in
+                        ("models_global.spice", "models_fet.spice", f"parameters_fet_{corner}.spice")]
+
+
+def model_hashes(root, corner):
+    hashes = {}
+    for name in model_files(corner):
+        try:
+            hashes[name] = hashlib.sha256((root / name).read_bytes()).hexdigest()
+        except OSError as error:
+            raise KitError(f"cannot read $PDK_ROOT/{root.name}/{name}: {error.strerror}") from None
+    return hashes
+
+
+def ngspice():
+    path = shutil.which("ngspice")
+    if not path:
+        raise KitError("ngspice is not on PATH")
+    return path
+
+
+def ngspice_version():
+    result = subprocess.run([ngspice(), "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    match = re.search(r"ngspice-(\S+)", result.stdout)
+    if result.returncode != 0 or not match:
+        raise KitError("ngspice -v names no version")
+    return match.group(1)
+
+
+def write_spice_init(folder):
+    """The kit's ngspice initialisation in a run folder, so that nothing is read from HOME."""
+    (Path(folder) / ".spiceinit").write_text(SPICE_INIT)
+
+
+# MIM CAPACITOR
+# The model of sky130_fd_pr__cap_mim_m3_1 takes ca and dw from the cap corner's parameter file, as
+# {nominal + corner_factor*step}; the corner factor is 1 in every section of the library.
+MIM_PARAMETER = re.compile(r"^\.param\s+sw_cap_mim_(ca|dw)\s*=\s*\{([-+0-9.eE]+)\+corner_factor\*([-+0-9.eE]+)\}",
+                           re.M)
+
+
+def mim_parameters(cap, kit_name=KIT):
+    """ca in F/um² and dw in um of the MIM capacitor at a cap corner: nom, low or high."""
+    if cap not in ("nom", "low", "high"):
+        raise KitError(f"cap corner {cap} is not nom, low or high")
+    path = kit_root(kit_name) / Path(LIBRARY).parent / "continuous" / f"parameters_cap_{cap}.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise KitError(f"cannot read {path.name}: {error.strerror}") from None
+    found = {name: float(base) + float(step) for name, base, step in MIM_PARAMETER.findall(text)}
+    if set(found) != {"ca", "dw"}:
+        raise KitError(f"{path.name} does not give sw_cap_mim_ca and sw_cap_mim_dw in the form the model uses")
+    return found["ca"], found["dw"] * 1e6

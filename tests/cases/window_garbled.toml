@@ -1,0 +1,3 @@
+# Not TOML: a table header is left open.
+[[peak]
+name = 1

@@ -15,7 +15,8 @@ will size the CSA from gm/ID tables; today it gives the layout script its device
 | command | what it does |
 |---|---|
 | `make` | the main job: netlist from the schematic, layout, views, and `signoff run signoff/csa.toml` |
-| `make test` | pytest, then `signoff run signoff/csa.toml`, then the open items of signoff/pending |
+| `make test` | the transistor tables, pytest, then `signoff run signoff/csa.toml`, then the open items of signoff/pending |
+| `make tables` | gm/ID tables of nfet_01v8 and pfet_01v8 at the five process corners into build/tables, rebuilt only when stale |
 
 `.ci/run` installs what it uses, makes the netlist and the layout from source and calls `make test`.
 
@@ -92,6 +93,81 @@ keeps capacitance only, because each testbench then stays within its CPU budget.
 On 2 cores (`taskset -c 0,1`), `.ci/run` in a fresh clone with an empty HOME took 268 s on commit
 8f71589, of which 251 s went to `make test`, and ran 173 ngspice runs in the sign-off (v0 took 122
 s with 134 runs, before the supply testbench and the light-load row).
+
+## Transistor tables
+
+`make tables` runs `cobsizer tables`, which builds one table file per process corner (tt, ss, ff,
+sf, fs) of sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 at -40, 27 and 125 °C, from one
+ngspice process per corner that loads the kit once and loops over L, VSB and temperature. The
+files go to build/tables and are never committed.
+
+| axis | points |
+|---|---|
+| L | 0.15, 0.18, 0.25, 0.35, 0.5, 1, 2, 3, 4, 6 and 8 um, the lower edge of every bin |
+| VGS | 0 to 1.98 V in 10 mV steps |
+| VDS | 0 to 0.3 V in 25 mV steps, 0.35 to 1.95 V in 50 mV steps, and 1.98 V |
+| VSB | 0, 0.2, 0.4 and 0.6 V |
+| width | 5 um, one finger; currents, conductances and capacitances are stored per um |
+| noise | drain-current density from 1 kHz to 1 GHz at VDS 0.9 V and VSB 0, VGS 0.2 to 1.8 V in 50 mV steps |
+
+Each point holds ID, gm, gds, gmb, vth, vdsat, cgg, cgs, cgd and cdd, the capacitances as the
+terminals see them with the overlaps. Each file carries a header with the model files' hashes, the
+grid, the ngspice version and the generator's hash; a table whose header does not match is built
+again by `make tables` and refused by the lookup. Each sweep records the temperature that ngspice
+ran at and the build stops if it differs from the grid (DR4). The five files take 475 MB.
+
+`cobsizer.lookup.Tables.point` reads a device at a corner, temperature, grid length, VDS and VSB,
+keyed on gm/ID, ID/W or VGS, and returns the point per um of W with gm/ID, gds/ID and fT. A query
+off the grid raises with one line and never extrapolates (DR2).
+
+`time taskset -c 0,1 make tables` from an empty build/tables took 191 s (of the 5 minutes the
+budget gives), with 360 s of CPU. `python -m cobsizer.benchmark_tables --corner tt --temp 27`
+built the same corner and temperature once with the loops inside one ngspice run (26.5 s) and once
+with one ngspice start per L and VSB, as the gm/ID starter kit's sweep does (289.5 s): a ratio of
+10.9, with identical currents.
+
+The tables hold one width. A 1 um nfet carries 6 % less current per um than the 5 um table at
+VGS 0.4 V, so devices as narrow as M10 are predicted a few percent off.
+
+## Design equations
+
+`cobsizer.equations` holds the CSA's design equations as pure functions in SI units: the folded
+cascode's gain, dominant pole, fold pole and GBW, the Krummenacher Rf, Lf and slew limit, the
+closed-loop rise, the peak as charge transfer times the ballistic factor of the loop (with the lag
+of the pair's common source), the return time from the decay, the slew and the slow loop's
+undershoot, the CR-RC ENC, and the Ikrum window, which `cobsizer window CORE.toml` prints for a
+core given by its figures at the corners.
+
+The published arithmetic of "Readout Electronics for Pixel Detectors in Deep Submicron and 3D
+Technologies", section II.C, against the functions, as `python -m pytest -s -k
+"gain_bandwidth_of or 21_na or 2p8" tests/test_equations.py` printed it:
+
+| figure | inputs | computed | published | deviation |
+|---|---|---|---|---|
+| GBW = \|K0\|·f0 | 194 V/V, 2.92 MHz | 566.5 MHz | 0.57 GHz | -0.6 % |
+| Rf = 2/gm10 | Ikrum 21 nA, n = 1.44, UT = 25.87 mV | 7.08 MOhm | 6 MOhm | +18.0 % |
+| Lf = 2·Cg13/(gm10·gm12) | Cg13 2.8 pF, gm12 = gm10 | 70.2 H | 52 H | +35.0 % |
+
+The slope factor is our pair's at tt (gm/ID of M10 is 26.9 /V), not the published 90 nm
+process's, which the published Rf puts near 1.22. Each function is asserted against the hand
+calculation written in its test, and the published figures are printed, never asserted.
+
+Held against the schematic of v1 at tt (`python -m pytest -s tests/test_equations_csa.py`), with
+the operating point's gm, gds and capacitances as inputs:
+
+| figure | equation | testbench | deviation |
+|---|---|---|---|
+| core gain | 70.41 dB | 69.85 dB (loop) | +0.8 % |
+| unity-gain frequency with the fold pole | 369 MHz | 283 MHz (loop) | +30.3 %, a listed miss |
+| rise time | 9.9 ns | 12.8 ns (step) | -23.0 % |
+| return time | 449 ns | 415 ns (step) | +8.3 % |
+| peak | 95.1 % | 94.0 % (step) | +1.1 % |
+| ENC without 1/f | 96.9 e- | 122.8 e- (noise) | -21.2 % |
+
+The fold node carries more capacitance than the three devices that the fold pole counts, which
+leaves the unity-gain frequency high and the rise short. The ENC leaves out M1's 1/f noise and
+the filtered bias noise. The peak formula itself agrees with an ideal two-pole deck and with an
+ideal CSA deck within 0.1 % (tests/test_equations.py).
 
 ## Views
 
