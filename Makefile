@@ -2,14 +2,26 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tables netlist layout views signoff test corners clean
+.PHONY: all tables size netlist layout views signoff test corners clean
 
-all: netlist layout views signoff
+all: tables size render netlist layout views signoff
 
 # TABLES
 # A corner is built again only when its header no longer matches the kit, ngspice or the generator.
 tables:
 	$(PYTHON) -m cobsizer.cli tables --out build/tables
+
+# SIZING
+# The sizing is written to designs/csa/sizing.json, which is committed with the schematic that
+# render fills from it.
+size: tables
+	$(PYTHON) -m cobsizer.cli size csa
+
+# RENDER
+# The schematic and the testbenches are filled from the sizing and committed with it.
+.PHONY: render
+render:
+	$(PYTHON) -m cobsizer.cli render
 
 # NETLIST
 netlist: designs/csa/csa.spice
@@ -62,6 +74,7 @@ signoff: layout views
 
 test: tables layout views
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m cobsizer.cli opcheck
 	signoff run signoff/csa.toml; status=$$?; \
 	echo "OPEN ITEMS (signoff/pending)"; grep -vE '^\s*(#|$$)' signoff/pending || true; \
 	exit $$status
@@ -82,6 +95,12 @@ corners: layout
 	done
 	@if grep -h 'missed\|not measured' build/signoff/csa-crossings.sim.*/spec/table.md | grep -v '(stretch)'; then \
 	  echo "corners: a binding row is missed at a crossing" >&2; exit 1; fi
+
+# OPERATING-POINT CHECK
+.PHONY: opcheck
+
+opcheck:
+	$(PYTHON) -m cobsizer.cli opcheck
 
 clean:
 	rm -rf build

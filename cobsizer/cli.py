@@ -69,6 +69,38 @@ def _window(args):
           f"{low_name}, the peak row the high edge at {high_name}")
 
 
+def _size(args):
+    from .sizing import csa
+    if args.block != "csa":
+        raise SystemExit(f"cobsizer: size: no sizing for block {args.block}; the tool sizes csa")
+    try:
+        for line in csa.run(args.limits, args.choices, args.config, args.tables, args.out, args.jobs):
+            print(line)
+    except csa.SizingError as error:
+        raise SystemExit(f"cobsizer: size: {error}")
+
+
+def _render(args):
+    from .render import RenderError, render
+    try:
+        paths = render(args.sizing, args.templates, args.schematic, args.benches)
+    except RenderError as error:
+        raise SystemExit(f"cobsizer: render: {error}")
+    print(f"render: wrote {paths[0]} and {len(paths) - 1} testbenches in {args.benches}")
+
+
+def _opcheck(args):
+    from .kit import KitError
+    from .opcheck import OpcheckError, run
+    try:
+        lines, unlisted = run(args.sizing, args.netlist, args.limits, args.pending, args.corners, args.out, args.jobs)
+    except (OpcheckError, KitError) as error:
+        raise SystemExit(f"cobsizer: opcheck: {error}")
+    print("\n".join(lines))
+    if unlisted:
+        raise SystemExit(1)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cobsizer", description="Sizing and views of the SKY130 pixel CSA.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -93,6 +125,33 @@ def main(argv=None):
     tables.add_argument("--jobs", type=int, default=0, help="corners run at once, one single-threaded ngspice each (default: all)")
     tables.add_argument("--kit", default=KIT)
     tables.set_defaults(run=_tables)
+
+    size = commands.add_parser("size", help="size a block from the specification, the tables and the choices")
+    size.add_argument("block")
+    size.add_argument("--limits", default="signoff/csa.limits.toml")
+    size.add_argument("--choices", default="designs/csa/choices.toml")
+    size.add_argument("--config", default="signoff/csa.toml", help="the sign-off configuration with the project's own rows")
+    size.add_argument("--tables", default="build/tables")
+    size.add_argument("--out", default="designs/csa/sizing.json")
+    size.add_argument("--jobs", type=int, default=5)
+    size.set_defaults(run=_size)
+
+    render = commands.add_parser("render", help="schematic and testbenches of the CSA from its sizing")
+    render.add_argument("--sizing", default="designs/csa/sizing.json")
+    render.add_argument("--templates", help="template folder (default: the templates of the package)")
+    render.add_argument("--schematic", default="designs/csa/csa.sch")
+    render.add_argument("--benches", default="benches/csa", help="folder of the testbenches")
+    render.set_defaults(run=_render)
+
+    opcheck = commands.add_parser("opcheck", help="ngspice operating points held against sizing.json")
+    opcheck.add_argument("--sizing", default="designs/csa/sizing.json")
+    opcheck.add_argument("--netlist", default="designs/csa/csa.spice")
+    opcheck.add_argument("--limits", default="signoff/csa.limits.toml")
+    opcheck.add_argument("--pending", default="signoff/pending")
+    opcheck.add_argument("--corners", nargs="+", help="corner names of the limits (default: all)")
+    opcheck.add_argument("--out", default="build/opcheck", help="run folders, one per process corner")
+    opcheck.add_argument("--jobs", type=int, default=0, help="process corners run at once (default: all)")
+    opcheck.set_defaults(run=_opcheck)
 
     window = commands.add_parser("window", help="Ikrum window of a core from its figures at the corners")
     window.add_argument("core", help="TOML with [[peak]] and [[return]] corners")

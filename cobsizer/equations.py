@@ -1,5 +1,7 @@
 import math
 
+import numpy as np
+
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
@@ -193,19 +195,20 @@ def loop_ballistic_factor(tau_r, tau_f, tau_ks=0.0, points=4000):
     τf·(1 + s·τks)/(τf·τr·τks·s³ + τf·(τr + τks)·s² + τf·s + 1), whose impulse response is taken on
     a fixed grid over eight decay constants.
     """
-    from scipy import signal
-
     _positive(tau_r=tau_r, tau_f=tau_f)
     if not isinstance(tau_ks, (int, float)) or not math.isfinite(tau_ks) or tau_ks < 0:
         raise EquationError(f"tau_ks must be a number not below 0, got {tau_ks!r}")
     if tau_ks == 0 and tau_f > 4 * tau_r:
         tau_1, tau_2 = loop_poles(tau_r, tau_f)
         return tau_f / tau_2 * ballistic_factor(tau_1, tau_2)
-    system = signal.lti([tau_f * tau_ks, tau_f],
-                        [tau_f * tau_r * tau_ks, tau_f * (tau_r + tau_ks), tau_f, 1])
-    time = [8 * (tau_f + tau_ks) * index / points for index in range(points + 1)]
-    _, response = signal.impulse(system, T=time)
-    return float(max(response))
+    # impulse response from the poles and residues of the three-pole pulse
+    numerator = [tau_f * tau_ks, tau_f]
+    denominator = [tau_f * tau_r * tau_ks, tau_f * (tau_r + tau_ks), tau_f, 1]
+    poles = np.roots(denominator)
+    residues = np.polyval(numerator, poles) / np.polyval(np.polyder(denominator), poles)
+    time = np.linspace(0, 8 * (tau_f + tau_ks), points + 1)
+    response = np.real(np.exp(np.outer(time, poles)) @ residues)
+    return float(response.max())
 
 
 def charge_transfer(gain, cf, c_in):

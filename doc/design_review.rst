@@ -32,7 +32,10 @@ Findings of the plan review
        against an ideal CSA deck with and without the pair's lag, each within 1 %
        (test_ballistic_factor_against_a_two_pole_deck, test_loop_peak_against_an_ideal_csa_deck),
        and the window's edges, its narrowest corner in either order and the cases just past each
-       limit. The runs at the window edges ±20 % come with the sizing issue.
+       limit. tests/test_sizing.py runs the schematic's step testbench at the window's edge corners
+       with Ikrum 20 % inside and outside each predicted edge; both are listed misses, because the
+       return equation runs 26 % long (997 ns at -20 % of the low edge) and the peak equation's
+       ballistic deficit is too deep at tens of nA.
    * - DR2
      - Corner predictions keyed on gm/ID, which moves with temperature. gm/ID = 25 has no entry
        at 125 °C, and M1's gm is overstated by 23 to 31 % there.
@@ -87,8 +90,9 @@ Findings of the plan review
      - tests/test_tables.py: test_dr7_two_fingers_match_the_table_built_without_home (a 10 um,
        two-finger device against the table built with HOME unset, within 1 %) and
        test_dr7_run_without_the_kit_initialisation_fails_the_build, with
-       tests/faults/spice_init_without_hsa.patch. The opcheck's case netlists come with the sizing
-       issue.
+       tests/faults/spice_init_without_hsa.patch. tests/test_opcheck.py: an extracted case netlist
+       with M10 split into two fingers and a dummy sums to M10 within 1 %, and one with M10 missing
+       fails.
    * - DR8
      - Noise at every table point costs an hour and a half.
      - medium
@@ -111,7 +115,7 @@ Cases of the second review
      - No load is defined on out, so a block can pass every row and be too slow with its next
        stage connected.
      - The largest load of the next stage and its wiring is stated as 50 fF on out. Every
-       testbench places it, and the sizing tool's choices.toml must carry it when it is written.
+       testbench places it, and designs/csa/choices.toml carries both ends, 10 and 50 fF.
      - The four testbenches in benches/csa. The worst rise time with the load is in the README.
    * - C2
      - make corners was planned with the shortest testbench only, which measures no peak, rise,
@@ -182,4 +186,5 @@ Findings on the extracted v0 cell
      - M13 is used in accumulation (gate on vdd, channel and well on kg), 30/5 um in six fingers, and
        sized from cgg at its own bias: 1.08 to 1.23 pF over the 13 corners.
      - The hand sizing note gives Cg13 and vdd - kg at each corner from the schematic's operating
-       point. The operating-point check holds it once the sizing issue brings it.
+       point. The sizing reads Cg13 from M13's own operating point at each corner and adds fingers
+       until it holds 1 pF (1.12 to 1.24 pF with six); sizing.json records it.

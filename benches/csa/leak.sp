@@ -1,4 +1,4 @@
-* csa output baseline shift under sensor leakage
+* csa output baseline shift under sensor leakage, rendered by cobsizer render
 .param ib=0.5u ik=10n cload=50f
 Vdd vdd 0 {vdd}
 Ib 0 ibias dc {ib}

@@ -1,4 +1,4 @@
-* csa open-loop gain by loop probe
+* csa open-loop gain by loop probe, rendered by cobsizer render
 .param ib=0.5u ik=10n cload=50f
 Vdd vdd 0 {vdd}
 Ib 0 ibias dc {ib}

@@ -1,4 +1,4 @@
-* csa equivalent noise charge with 50 ns cr-rc weighting
+* csa equivalent noise charge with 50 ns cr-rc weighting, rendered by cobsizer render
 .param q=0.25f ib=0.5u ik=10n tau=50n cload=50f
 Vdd vdd 0 {vdd}
 Ib 0 ibias dc {ib}

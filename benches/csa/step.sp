@@ -1,4 +1,4 @@
-* csa step response to 0.25 fc of holes
+* csa step response to 0.25 fc of holes, rendered by cobsizer render
 .param q=0.25f ib=0.5u ik=10n tinj=20n cload=50f
 Vdd vdd 0 {vdd}
 Ib 0 ibias dc {ib}

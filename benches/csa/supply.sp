@@ -1,4 +1,4 @@
-* csa gain from the supply to the output
+* csa gain from the supply to the output, rendered by cobsizer render
 .param ib=0.5u ik=10n cload=50f
 Vdd vdd 0 dc {vdd} ac 1
 Ib 0 ibias dc {ib}

@@ -1,4 +1,4 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2 generator="cobsizer render"}
 G {}
 K {}
 V {}
@@ -96,14 +96,14 @@ N 1440 -220 1470 -220 {}
 N 1100 -220 1400 -220 {}
 N 1060 -220 1100 -220 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1420 -220 0 0 {name=M1 L=0.35 W=17 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -380 0 0 {name=M2 L=3 W=15.84 nf=11 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -380 0 0 {name=M2 L=3 W=16.2 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 -220 0 0 {name=M3 L=0.5 W=8 nf=2 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -80 0 0 {name=M4 L=8 W=3 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -510 0 0 {name=Cf W=2.086 L=2.086 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 260 -80 0 1 {name=M5 L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 360 -80 0 0 {name=M6 L=8 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -460 0 1 {name=M7 L=3 W=1.44 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 820 -460 0 0 {name=M8 L=6 W=1.44 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -460 0 1 {name=M7 L=3 W=1.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 820 -460 0 0 {name=M8 L=6 W=1.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 820 -80 0 0 {name=M9 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 -820 0 0 {name=M10 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1540 -820 0 1 {name=M11 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

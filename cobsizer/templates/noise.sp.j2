@@ -1,0 +1,30 @@
+* csa equivalent noise charge with 50 ns cr-rc weighting, rendered by cobsizer render
+.param q=0.25f ib={{ ibias | scaled("u") }} ik={{ ikrum | scaled("n") }} tau=50n cload=50f
+Vdd vdd 0 {vdd}
+Ib 0 ibias dc {ib}
+Ik 0 ikrum dc {ik}
+Cdet in 0 150f
+Cload out 0 {cload}
+Iinj 0 in dc 0 ac 1 pulse(0 {q/0.9n} 20n 0.1n 0.1n 0.8n)
+Xdut in out vdd 0 ikrum ibias csa
+
+* ideal cr-rc shaper, noiseless
+E1 b1 0 out 0 1
+C1 b1 d1 1p
+R1 d1 0 {tau/1p} noisy=0
+E2 b2 0 d1 0 1
+R2 b2 sh {tau/1p} noisy=0
+C2 sh 0 1p
+
+.control
+noise v(sh) iinj dec 50 1k 1g
+setplot noise2
+let vnoise = onoise_total
+set vn = "$&vnoise"
+tran 0.05n 1u 0 0.5n
+let pk = vecmax(abs(v(sh) - v(sh)[0]))
+let vnoise_uv = $vn*1e6
+let enc_e = $vn/(pk/(0.25f/1.602176634e-19))
+print vnoise_uv enc_e
+.endc
+.end

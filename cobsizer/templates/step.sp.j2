@@ -1,0 +1,56 @@
+* csa step response to 0.25 fc of holes, rendered by cobsizer render
+.param q=0.25f ib={{ ibias | scaled("u") }} ik={{ ikrum | scaled("n") }} tinj=20n cload=50f
+Vdd vdd 0 {vdd}
+Ib 0 ibias dc {ib}
+Ik 0 ikrum dc {ik}
+Cdet in 0 150f
+Cload out 0 {cload}
+Iinj 0 in dc 0 pulse(0 {q/0.9n} {tinj} 0.1n 0.1n 0.8n)
+Xdut in out vdd 0 ikrum ibias csa
+
+* reference cf, the specified 10 fF mim at this corner
+Vref refp 0 dc 0 ac 1
+XCref refp 0 sky130_fd_pr__cap_mim_m3_1 W=2.086 L=2.086 MF=1
+
+.control
+* QUIESCENT POINT
+op
+let power_uw = @vdd[dc]*(-i(vdd) + @ib[dc] + @ik[dc])*1e6
+let baseline_v = v(out)
+set baseline = "$&baseline_v"
+print power_uw baseline_v
+
+* REFERENCE CAPACITANCE
+ac lin 1 1meg 1meg
+let cref_ff = imag(-i(vref))/(2*pi*1meg)*1e15
+set cref = "$&cref_ff"
+
+* STEP
+tran 0.02n 3u 0 0.25n
+let excursion = abs(v(out) - $baseline)
+let peak = vecmax(excursion)
+let peak_pct = 100*peak/(0.25f/($cref*1f))
+let peak_nominal_pct = 100*peak/25m
+let level10 = 0.1*peak
+let level90 = 0.9*peak
+meas tran t10 when excursion=$&level10 rise=1
+meas tran t90 when excursion=$&level90 rise=1
+let rise_ns = (t90 - t10)*1e9
+
+* RETURN, from vectors
+* The last sample outside the 5 % band is found from the vectors, because a measure on the last
+* crossing can return the leading edge or fail. A run that ends outside the band reports its length.
+let outside = excursion gt 0.05*peak
+let last_outside = vecmax(outside*time)
+let run_end = vecmax(time)
+let return_ns = (last_outside - 20n)*1e9
+let cref_ff = $cref
+if last_outside ge run_end
+  let return_ns = run_end*1e9
+end
+if last_outside le 20n
+  let return_ns = run_end*1e9
+end
+print peak_pct peak_nominal_pct rise_ns return_ns cref_ff
+.endc
+.end

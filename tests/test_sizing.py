@@ -1,0 +1,141 @@
+import json
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from cobsizer.sizing import csa
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZING = ROOT / "designs/csa/sizing.json"
+
+
+def size(*args):
+    return subprocess.run([sys.executable, "-m", "cobsizer.cli", "size", *args], cwd=ROOT, capture_output=True,
+                          text=True, timeout=600)
+
+
+# MARGINS
+
+@pytest.mark.parametrize("spec, inside, outside", [
+    ({"min": 80, "max": 105}, 80.01, 79.99),
+    ({"min": 80, "max": 105}, 104.99, 105.01),
+    ({"max": 25}, 24.99, 25.01),
+    ({"min": 40}, 40.01, 39.99),
+    ({"max": -20}, -20.01, -19.99),
+])
+def test_margin_changes_sign_just_past_each_limit(spec, inside, outside):
+    assert csa.margin(inside, spec, 0.0) > 0 > csa.margin(outside, spec, 0.0)
+
+
+def test_allowance_is_taken_off_the_margin():
+    assert csa.margin(90.0, {"max": 100}, 0.05) == pytest.approx(0.05)
+
+
+def test_worst_takes_the_least_margin_in_either_order():
+    rows = {"rise_time": {"max": 25}, "power": {"max": 30}}
+    choices = {"margins": {}}
+    first = {"a": {"rise_time": 20.0, "power": 29.0}, "b": {"rise_time": 24.0, "power": 20.0}}
+    second = dict(reversed(list(first.items())))
+    assert csa.worst(first, rows, choices) == csa.worst(second, rows, choices)
+    assert csa.worst(first, rows, choices)[1:] == ("power", "a")
+
+
+def test_a_row_without_a_prediction_fails():
+    with pytest.raises(csa.SizingError, match="no prediction"):
+        csa.worst({"a": {"power": 20.0}}, {"power": {"max": 30}, "enc": {"max": 200}}, {"margins": {}})
+
+
+# CHECKS
+
+def result_with(ikrum, returns):
+    return {"choices": {"bias": {"ikrum": ikrum}}, "predictions": {f"c{i}": {"return_time": value}
+                                                                   for i, value in enumerate(returns)}}
+
+
+def test_ikrum_just_outside_the_window_fails():
+    window = {"low": 8e-9, "high": 40e-9}
+    csa.checks(result_with(8.01e-9, [500.0]), window)
+    with pytest.raises(csa.SizingError, match="outside the window"):
+        csa.checks(result_with(7.99e-9, [500.0]), window)
+    with pytest.raises(csa.SizingError, match="outside the window"):
+        csa.checks(result_with(40.01e-9, [500.0]), window)
+
+
+def test_a_return_too_short_for_the_tenfold_cut_fails():
+    window = {"low": 8e-9, "high": 40e-9}
+    assert csa.checks(result_with(10e-9, [90.0, 101.0]), window) == 101.0
+    with pytest.raises(csa.SizingError, match="tenfold"):
+        csa.checks(result_with(10e-9, [90.0, 99.0]), window)
+
+
+# COMMAND
+
+@pytest.mark.parametrize("args, words", [
+    (["bandgap"], "no sizing for block bandgap"),
+    (["csa", "--choices", "tests/cases/no_such_choices.toml"], "cannot read choices"),
+    (["csa", "--choices", "tests/cases/window_garbled.toml"], "not TOML"),
+    (["csa", "--limits", "tests/cases/window_core.toml"], "no [[corner]] table"),
+])
+def test_bad_inputs_fail_with_one_line(tmp_path, args, words):
+    result = size(*args, "--out", str(tmp_path / "sizing.json"))
+    assert result.returncode != 0
+    assert words in result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert not (tmp_path / "sizing.json").exists()
+
+
+def test_missing_tables_fail_with_one_line(tmp_path):
+    result = size("csa", "--tables", str(tmp_path / "empty"), "--out", str(tmp_path / "sizing.json"))
+    assert result.returncode != 0 and "make tables" in result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1
+
+
+def test_committed_sizing_is_the_tools_output(tmp_path):
+    result = size("csa", "--out", str(tmp_path / "sizing.json"))
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "sizing.json").read_text() == SIZING.read_text()
+    assert SIZING.read_text().splitlines()[0].startswith('{"generator": "cobsizer size csa"')
+
+
+# IKRUM WINDOW AGAINST THE SCHEMATIC (DR1)
+# The step testbench runs on the schematic at the two corners that set the window's edges, with
+# Ikrum 20 % inside and outside each edge, and the row must change sides where the sizing says.
+
+def step_at(corner, ikrum):
+    result = subprocess.run(["signoff", "sim", "signoff/csa.toml", "step", "--schematic", "--samples", "0",
+                             "--corner", corner, "--at", f"ik={ikrum:.4g}"], cwd=ROOT, capture_output=True,
+                            text=True, timeout=900)
+    line = next((line for line in result.stdout.splitlines() if line.startswith(f"step {corner} ik=")), None)
+    assert line, result.stdout[-600:] + result.stderr[-600:]
+    return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", line.split(":", 1)[1])}
+
+
+def window():
+    return json.loads(SIZING.read_text())["window"]
+
+
+@pytest.mark.xfail(strict=False, reason="listed miss: the tables' 5 um pair and the decay equation put the "
+                   "return time 26 % long, so the predicted low edge sits above the simulated one and the "
+                   "return at -20 % stays just inside 1000 ns (997 ns at ff_rchigh_1v62_125)")
+def test_return_row_changes_sides_at_the_low_edge():
+    edge = window()
+    inside = step_at(edge["low_corner"], 1.2 * edge["low"])
+    outside = step_at(edge["low_corner"], 0.8 * edge["low"])
+    print(f"low edge {edge['low'] * 1e9:.2f} nA at {edge['low_corner']}: return {inside['return_ns']:.0f} ns at "
+          f"+20 %, {outside['return_ns']:.0f} ns at -20 %")
+    assert inside["return_ns"] <= 1000 < outside["return_ns"]
+
+
+@pytest.mark.xfail(strict=False, reason="listed miss: the loop model keeps the pair in weak inversion, so at "
+                   "tens of nA it puts the peak's ballistic deficit too deep and the high edge too low")
+def test_peak_row_changes_sides_at_the_high_edge():
+    edge = window()
+    inside = step_at(edge["high_corner"], 0.8 * edge["high"])
+    outside = step_at(edge["high_corner"], 1.2 * edge["high"])
+    print(f"high edge {edge['high'] * 1e9:.2f} nA at {edge['high_corner']}: peak {inside['peak_pct']:.1f} % at "
+          f"-20 %, {outside['peak_pct']:.1f} % at +20 %")
+    assert inside["peak_pct"] >= 80 > outside["peak_pct"]

@@ -4,19 +4,23 @@ cobsizer designs the charge-sensitive amplifier (CSA) of a photon-counting pixel
 the 1.8 V devices, from 1.62 to 1.98 V and -40 to 125 °C. The CSA is a single-ended folded cascode
 with an NMOS input device, a 10 fF cap_mim_m3_1 feedback capacitor Cf and Krummenacher feedback,
 whose tail current Ikrum will come from a sub-1 V bandgap beside the matrix. The block is sized by
-hand (designs/csa/hand_sizing.md), drawn in xschem, laid out from a Magic Tcl script and signed
-off after extraction. v1 repairs v0 for supply rejection: the slow loop's capacitor Cg13 is an
-accumulation-mode pfet on vdd, the cascode M3 sits in a well on its own source, the pbias filter
-is a poly resistor over a well on vdd, and the nbias filter is gone. The Python package `cobsizer`
-will size the CSA from gm/ID tables; today it gives the layout script its device sizes.
+the Python package `cobsizer` from gm/ID tables over every corner at once, rendered into the xschem
+schematic and the testbenches, laid out from a Magic Tcl script and signed off after extraction.
+The topology is v1 of the hand sizing note (designs/csa/hand_sizing.md), which repaired v0 for
+supply rejection: the slow loop's capacitor Cg13 is an accumulation-mode pfet on vdd, the cascode
+M3 sits in a well on its own source, the pbias filter is a poly resistor over a well on vdd, and
+the nbias filter is gone.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | the main job: netlist from the schematic, layout, views, and `signoff run signoff/csa.toml` |
-| `make test` | the transistor tables, pytest, then `signoff run signoff/csa.toml`, then the open items of signoff/pending |
+| `make` | the main job: tables, sizing, rendering, netlist from the schematic, layout, views, and `signoff run signoff/csa.toml` |
+| `make test` | the transistor tables, pytest, the operating-point check, then `signoff run signoff/csa.toml`, then the open items of signoff/pending |
 | `make tables` | gm/ID tables of nfet_01v8 and pfet_01v8 at the five process corners into build/tables, rebuilt only when stale |
+| `make size` | `cobsizer size csa`: sizes the CSA and writes designs/csa/sizing.json |
+| `make render` | `cobsizer render`: fills designs/csa/csa.sch and benches/csa/*.sp from the sizing |
+| `make opcheck` | `cobsizer opcheck`: holds every transistor's ID and gm at each corner against the sizing |
 
 `.ci/run` installs what it uses, makes the netlist and the layout from source and calls `make test`.
 
@@ -42,35 +46,36 @@ signoff/pending, which is printed at the end of `make test`.
 
 ## Results
 
-The figures below come from `signoff run signoff/csa.toml` on the design of commit e786c82, on
-the netlist extracted by Magic with wiring capacitance, at the 13 corners of the specification.
-The run ended with SIGNOFF PASS. Magic's full DRC and the KLayout deck found no violation, LVS
-matched 19 devices and 6 ports, and the cell measures 58.4 by 71.8 um (4192 um² in the LVS
-figure) with 254 fF of wiring.
+The figures below come from `signoff run signoff/csa.toml` on the tool-sized design of commit
+SIZEDCOMMIT, on the netlist extracted by Magic with wiring capacitance, at the 13 corners of the
+specification. The run ended with SIGNOFF PASS. Magic's full DRC and the KLayout deck found no
+violation, LVS matched 19 devices and 6 ports, and the cell measures 60.4 by 71.8 um (4337 um² in
+the LVS figure) with 257 fF of wiring.
 
 | row | limit | worst | corner | tt_1v80_27 | best |
 |---|---|---|---|---|---|
-| open_loop_gain | ≥ 40 dB | 67.2 dB | ff_rchigh_1v62_125 | 69.9 dB | 70.3 dB |
-| peak_output | 80 to 105 % | 87.7 % | ss_rclow_1v62_125 | 90.7 % | 93.0 % |
-| rise_time | ≤ 25 ns | 19.9 ns | ss_rclow_1v62_125 | 13.8 ns | 10.3 ns |
-| return_time | ≤ 1000 ns | 613 ns | ff_rchigh_1v62_125 | 404 ns | 285 ns |
-| enc | ≤ 200 e- | 146 e- | ss_rclow_1v62_125 | 126 e- | 113 e- |
-| power | ≤ 30 uW | 25.9 uW | ff_rchigh_1v98_125 | 23.2 uW | 20.5 uW |
-| peak_output_mismatch | 80 to 105 %, 10 samples | 90.1 % | tt_1v80_27 | | 91.3 % |
-| return_time_mismatch | ≤ 1000 ns, 10 samples | 427 ns | tt_1v80_27 | | 399 ns |
-| supply_rejection | ≤ -20 dB, 10 and 50 fF | -21.0 dB | ss_rclow_1v62_125, 10 fF | -24.6 dB (10 fF), -25.3 dB (50 fF) | -26.1 dB |
-| peak_output_light_load | 80 to 105 % at 10 fF | 98.6 % | ss_rchigh_1v62_m40 | 95.4 % | 92.1 % |
+| open_loop_gain | ≥ 40 dB | 67.7 dB | ff_rchigh_1v62_125 | 70.4 dB | 70.9 dB |
+| peak_output | 80 to 105 % | 88.1 % | ss_rclow_1v62_125 | 91.0 % | 93.3 % |
+| rise_time | ≤ 25 ns | 18.6 ns | ss_rclow_1v62_125 | 12.9 ns | 9.6 ns |
+| return_time | ≤ 1000 ns | 613 ns | ff_rchigh_1v62_125 | 405 ns | 285 ns |
+| enc | ≤ 200 e- | 143 e- | ss_rclow_1v62_125 | 124 e- | 111 e- |
+| power | ≤ 30 uW | 27.9 uW | ff_rchigh_1v98_125 | 25.0 uW | 22.0 uW |
+| peak_output_mismatch | 80 to 105 %, 10 samples | 90.5 % | tt_1v80_27 | | 91.5 % |
+| return_time_mismatch | ≤ 1000 ns, 10 samples | 423 ns | tt_1v80_27 | | 388 ns |
+| supply_rejection | ≤ -20 dB, 10 and 50 fF | -22.0 dB | ss_rclow_1v62_125, 10 fF | -25.6 dB (10 fF), -26.2 dB (50 fF) | -26.7 dB |
+| peak_output_light_load | 80 to 105 % at 10 fF | 99.2 % | ss_rchigh_1v62_m40 | 95.8 % | 92.5 % |
 | return_time_ikrum_low | ≤ 1000 ns at 8.5 nA | 719 ns | ff_rchigh_1v62_125 | 475 ns | 333 ns |
-| peak_output_ikrum_high | 80 to 105 % at 11.5 nA | 87.1 % | ss_rclow_1v62_125 | 90.2 % | 92.8 % |
+| peak_output_ikrum_high | 80 to 105 % at 11.5 nA | 87.6 % | ss_rclow_1v62_125 | 90.6 % | 93.0 % |
 
-The supply rejection of v0 was +3.3 dB at ss_rclow_1v62_125 with 50 fF (`signoff sim
-signoff/csa.toml supply` on the extracted cell of commit 86fee8c), and its light-load peak 99.2 %.
-The repair took 24 dB. Against v0 the rise time lost 1.2 ns of its margin and the open-loop gain
-0.9 dB, and the other binding rows moved by less than half a point. What carried the ripple, and
-what each fix gives, is in the hand sizing note.
+Against the hand-sized v1 (commit e786c82: -21.0 dB supply rejection, 19.9 ns rise, 25.9 uW), the
+tool gave M2 twelve fingers instead of eleven. The supply rejection gained 1.0 dB and the rise
+time 1.3 ns, for 2.0 uW of the power row's margin. The supply rejection of v0 was +3.3 dB at
+ss_rclow_1v62_125 with 50 fF (`signoff sim signoff/csa.toml supply` on the extracted cell of
+commit 86fee8c), and its light-load peak 99.2 %. What carried the ripple, and what each fix
+gives, is in the hand sizing note.
 
-The stretch rows gate nothing. The spread of the return time over 30 samples is 0.031 (limit
-0.05) and is met. The gain from vdd to `out` up to 100 MHz reaches -10.0 dB at sf_1v62_m40 with
+The stretch rows gate nothing. The spread of the return time over 30 samples is 0.025 (limit
+0.05) and is met. The gain from vdd to `out` up to 100 MHz reaches -10.3 dB at sf_1v62_m40 with
 10 fF, because the loop peaks near 30 MHz at the light load. The peak against a fixed 25 mV runs
 from 76 to 109 %, because the MIM capacitor itself moves by +21 and -18 % over the cap corners.
 The baseline moves by 37 to 54 mV for 5 nA of leakage (limit 10 mV), because Rf of a 10 nA
@@ -79,8 +84,8 @@ Krummenacher pair is near 15 MOhm.
 Both planted faults are caught. Cf doubled gives a peak of 46 to 50 %, and the Ikrum mirror cut
 tenfold gives return times from 2207 ns to the 3000 ns run length.
 
-`make corners` ran the step, noise, loop and supply testbenches on the same extracted netlist at
-all 135 crossings of process, passive corner, supply and temperature (6 minutes on 8 cores).
+`make corners` ran the step, noise, loop and supply testbenches on the extracted v1 netlist (commit
+8f71589, before the tool's sizing) at all 135 crossings of process, passive corner, supply and temperature (6 minutes on 8 cores).
 Every binding row held. The worst figures there were 86.9 % peak (sf_rclow_1v62_125), 20.1 ns
 rise (fs_rclow_1v62_125), 616 ns return (sf_rchigh_1v62_125), 147 e- ENC, 67.2 dB gain and
 -20.8 dB supply rejection (sf_rclow_1v62_125, 10 fF), so the 13 corners are within 0.8 points,
@@ -93,6 +98,67 @@ keeps capacitance only, because each testbench then stays within its CPU budget.
 On 2 cores (`taskset -c 0,1`), `.ci/run` in a fresh clone with an empty HOME took 268 s on commit
 8f71589, of which 251 s went to `make test`, and ran 173 ngspice runs in the sign-off (v0 took 122
 s with 134 runs, before the supply testbench and the light-load row).
+
+## Sizing
+
+`cobsizer size csa` reads the locked limits, the project's rows of signoff/csa.toml, the tables
+and designs/csa/choices.toml, and writes designs/csa/sizing.json: every device's W, L and nf, its
+predicted ID, gm, gds, VDS and region at each corner, the bias currents, every row's prediction
+at each of the 13 corners, the Ikrum window and the hashes of its inputs.
+
+- The bias devices follow from the choices: mirrors are built of unit fingers (M2 of M7, M4 and M6
+  of M5), M7's finger is sized for M2's gm/ID of 7.5 at the sizing point, and each corner's
+  currents come from the tables through the mirrors at their own VDS.
+- The devices the tables do not hold, the hvt cascode M3 and Cg13 in accumulation, are read from
+  one ngspice operating point per corner. Cg13 gets as many 5/5 um fingers as keep it above
+  1 pF at every corner (1.12 to 1.24 pF with six).
+- The search tries each input length (0.35 and 0.5 um) and M2 finger count (9 to 13). For each it
+  finds M1's gm/ID at the sizing point with scipy's bounded scalar search in at most 20 steps,
+  maximising the least margin over all rows and corners. Every other corner is predicted from the
+  fixed device's ID/W (DR2). Widths snap to M1's 4.25 um finger and the 10 nm grid.
+- Each row keeps a share of its limit in hand (choices.toml, margins), taken from how far the
+  predictions of v1 fell from its extraction on the optimistic side.
+- It checks that Ikrum lies in the printed window (7.7 to 41 nA) and that the longest return is
+  over 100 ns, so that the tenfold cut is caught.
+
+`make size` took 29 s on 2 cores. It chose L 0.35 um and gm/ID 21.1 for M1 (four 4.25 um fingers,
+as v1 had), and twelve fingers of 1.35/3 um for M2. The least margin, 5 %, is the light-load peak
+at ss_rchigh_1v62_m40.
+
+The prediction against the sign-off of the same design (commit SIZEDCOMMIT), worst figure and its
+corner:
+
+| row | predicted | corner | sign-off | corner | deviation |
+|---|---|---|---|---|---|
+| open_loop_gain | 68.1 dB | ff_rchigh_1v62_125 | 67.7 dB | ff_rchigh_1v62_125 | +0.6 % |
+| peak_output, least | 90.7 % | ss_rclow_1v62_125 | 88.1 % | ss_rclow_1v62_125 | +2.9 % |
+| rise_time | 14.3 ns | ss_rclow_1v62_125 | 18.6 ns | ss_rclow_1v62_125 | -23 % |
+| return_time | 775 ns | ss_rchigh_1v62_125 | 613 ns | ff_rchigh_1v62_125 | +26 % |
+| enc | 132 e- | ff_rchigh_1v62_125 | 143 e- | ss_rclow_1v62_125 | -8 % |
+| power | 27.8 uW | ff_rchigh_1v98_125 | 27.9 uW | ff_rchigh_1v98_125 | -0.2 % |
+| peak_output_mismatch | 92.8 % | tt, no mismatch | 90.5 % | tt sample 4 | +2.5 % |
+| return_time_mismatch | 508 ns | tt, no mismatch | 423 ns | tt sample 1 | +20 % |
+| supply_rejection | -26.0 dB | ss_rclow_1v62_m40 | -22.0 dB | ss_rclow_1v62_125, 10 fF | 4.0 dB low |
+| peak_output_light_load | 95.5 % | ss_rchigh_1v62_m40 | 99.2 % | ss_rchigh_1v62_m40 | -3.7 % |
+| return_time_ikrum_low | 912 ns | ss_rchigh_1v62_125 | 719 ns | ff_rchigh_1v62_125 | +27 % |
+| peak_output_ikrum_high, least | 90.0 % | ss_rclow_1v62_125 | 87.6 % | ss_rclow_1v62_125 | +2.8 % |
+
+Where the prediction misses by more than 10 %, the equation is short:
+
+- The rise time leaves out the fold pole and the layout's poles on `out` and `fold`, which slow
+  the closed loop; the unity-gain check in tests/test_equations_csa.py shows the same fold node
+  carrying more capacitance than its three devices.
+- The return time runs long because the tables' 5 um pair puts gm10 lower than the 1 um M10 has,
+  and the decay equation holds the pair at its small-signal Rf, while the simulated decay is about
+  20 % faster. It errs on the safe side.
+- The supply rejection counts only gds2 and the capacitance from vdd and pbias to fold at 10 MHz.
+  It leaves out the in-node paths and the loop's peaking at 10 fF, which the extraction adds.
+
+`cobsizer opcheck` simulates the schematic at the 13 corners and holds each transistor's ID and gm
+against the sizing within 10 %. Of 390 figures, four miss: gm of M4, M5 and M6 (1 um fingers at L
+8 um) by 10 to 12 % at -40 °C, because the tables hold a 5 um device. They are listed in
+signoff/pending. The check also runs on an extracted netlist, matching devices by type and
+terminal nets and summing their fingers (DR7).
 
 ## Transistor tables
 
@@ -173,7 +239,9 @@ ideal CSA deck within 0.1 % (tests/test_equations.py).
 
 | view | file | made by | checked by |
 |---|---|---|---|
-| schematic | designs/csa/csa.sch | drawn in xschem | LVS against its netlist |
+| sizing | designs/csa/sizing.json | `make size` | tests/test_sizing.py sizes again and compares; `make opcheck` holds it against ngspice |
+| schematic | designs/csa/csa.sch | `make render` from a template drawn in xschem | tests/test_render.py renders again and compares; LVS against its netlist |
+| testbenches | benches/csa/*.sp | `make render` | tests/test_render.py |
 | netlist | designs/csa/csa.spice | `make netlist` | .ci/run makes it again and compares; tests/test_netlist.py at two paths |
 | symbol | designs/csa/csa.sym | drawn | tests/test_netlist.py netlists a testbench through it and compares the port order |
 | layout | build/gds/csa.gds | `make layout` from designs/csa/layout/csa.tcl | signoff's drc, lvs and pex |

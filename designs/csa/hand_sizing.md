@@ -2,9 +2,11 @@
 
 The charge-sensitive amplifier is a single-ended folded cascode with an NMOS input device, a 10 fF
 cap_mim_m3_1 feedback capacitor and Krummenacher feedback. It was sized by hand before the sizing
-tool exists. v0 met every row of the first specification, and v1 is v0 repaired for supply
+tool existed. v0 met every row of the first specification, and v1 is v0 repaired for supply
 rejection (see "Supply rejection" below). This note gives each hand number with its equation and
-inputs, and the simulated figure beside it.
+inputs, and the simulated figure beside it. The design in the flow is now sized by `cobsizer size
+csa` on the same topology. It keeps every size of this note but M2 (twelve fingers of 1.35/3 um),
+M7 and M8 (1.35 um wide), so the figures below are those of v1.
 
 ## Circuit
 
