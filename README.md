@@ -47,7 +47,7 @@ signoff/pending, which is printed at the end of `make test`.
 ## Results
 
 The figures below come from `signoff run signoff/csa.toml` on the tool-sized design of commit
-SIZEDCOMMIT, on the netlist extracted by Magic with wiring capacitance, at the 13 corners of the
+5a139fa, on the netlist extracted by Magic with wiring capacitance, at the 13 corners of the
 specification. The run ended with SIGNOFF PASS. Magic's full DRC and the KLayout deck found no
 violation, LVS matched 19 devices and 6 ports, and the cell measures 60.4 by 71.8 um (4337 um² in
 the LVS figure) with 257 fF of wiring.
@@ -125,7 +125,7 @@ at each of the 13 corners, the Ikrum window and the hashes of its inputs.
 as v1 had), and twelve fingers of 1.35/3 um for M2. The least margin, 5 %, is the light-load peak
 at ss_rchigh_1v62_m40.
 
-The prediction against the sign-off of the same design (commit SIZEDCOMMIT), worst figure and its
+The prediction against the sign-off of the same design (commit 5a139fa), worst figure and its
 corner:
 
 | row | predicted | corner | sign-off | corner | deviation |
