@@ -1,26 +1,60 @@
-PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tables size netlist layout views signoff test corners clean
+.PHONY: all tools tables size netlist layout views signoff test corners clean
 
 all: tables size render netlist layout views signoff
 
+# TOOLS
+# The check runs while make reads this file, so a missing tool stops make with one line before
+# any work starts.
+TOOLS := python3 ngspice xschem magic netgen klayout openvaf signoff
+
+ifeq ($(filter clean,$(MAKECMDGOALS)),)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; the SKY130 PDK must be installed under it)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech),)
+$(error PDK_ROOT holds no sky130A kit)
+endif
+MISSING := $(firstword $(foreach tool,$(TOOLS),$(if $(shell command -v $(tool)),,$(tool))))
+ifneq ($(MISSING),)
+$(error $(MISSING) is not on PATH; the README lists what the machine needs)
+endif
+endif
+
+tools:
+	@echo "tools: $(TOOLS) and the sky130A kit are there"
+
+# PYTHON
+# The project's own environment, made once by python3 -m venv, so that nothing is installed into
+# the system's interpreter and nothing of an earlier install is used.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+PYTHON_READY := $(VENV)/.installed
+
+$(PYTHON_READY): pyproject.toml
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy jinja2 pandas pytest
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e .
+	@touch $@
+
 # TABLES
 # A corner is built again only when its header no longer matches the kit, ngspice or the generator.
-tables:
+tables: $(PYTHON_READY)
 	$(PYTHON) -m cobsizer.cli tables --out build/tables
 
 # SIZING
 # The sizing is written to designs/csa/sizing.json, which is committed with the schematic that
 # render fills from it.
-size: tables
+size: tables $(PYTHON_READY)
 	$(PYTHON) -m cobsizer.cli size csa
 
 # RENDER
 # The schematic and the testbenches are filled from the sizing and committed with it.
 .PHONY: render
-render:
+render: $(PYTHON_READY)
 	$(PYTHON) -m cobsizer.cli render
 
 # NETLIST
@@ -48,9 +82,9 @@ layout: build/gds/csa.gds
 LAYOUT_DIR := build/layout
 
 # The script sets the exit status itself, because a batch run of Magic ends with 0 after an error.
-build/gds/csa.gds: designs/csa/layout/csa.tcl designs/csa/csa.spice
+build/gds/csa.gds: designs/csa/layout/csa.tcl designs/csa/csa.spice $(PYTHON_READY)
 	@mkdir -p $(LAYOUT_DIR) build/gds
-	cobsizer layout-params designs/csa/csa.spice > $(LAYOUT_DIR)/csa_params.tcl.tmp
+	$(PYTHON) -m cobsizer.cli layout-params designs/csa/csa.spice > $(LAYOUT_DIR)/csa_params.tcl.tmp
 	@mv $(LAYOUT_DIR)/csa_params.tcl.tmp $(LAYOUT_DIR)/csa_params.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) designs/csa/layout/csa.tcl \
 	  < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 || { tail -n 5 $(LAYOUT_DIR)/magic.log >&2; exit 1; }
@@ -72,7 +106,7 @@ build/lef/csa.lef: build/gds/csa.gds designs/csa/layout/lef.tcl
 signoff: layout views
 	signoff run signoff/csa.toml
 
-test: tables layout views
+test: tables layout views $(PYTHON_READY)
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) -m cobsizer.cli opcheck
 	signoff run signoff/csa.toml; status=$$?; \
@@ -84,9 +118,9 @@ test: tables layout views
 # extracted netlist once the layout exists.
 CROSSINGS := build/corners/crossings.toml
 
-corners: layout
+corners: layout $(PYTHON_READY)
 	@mkdir -p build/corners
-	cobsizer crossings signoff/csa.limits.toml > $(CROSSINGS)
+	$(PYTHON) -m cobsizer.cli crossings signoff/csa.limits.toml > $(CROSSINGS)
 	@for bench in step noise loop supply; do \
 	  signoff sim $(CROSSINGS) $$bench --samples 0 > build/corners/$$bench.txt 2>&1 || exit 1; \
 	  table=build/signoff/csa-crossings.sim.$$bench/spec/table.md; \
@@ -99,7 +133,7 @@ corners: layout
 # OPERATING-POINT CHECK
 .PHONY: opcheck
 
-opcheck:
+opcheck: $(PYTHON_READY)
 	$(PYTHON) -m cobsizer.cli opcheck
 
 clean:

@@ -13,6 +13,13 @@ the nbias filter is gone.
 
 ## Commands
 
+The machine must hold these before the first command: GNU make, python3 (3.11 or newer) with its
+venv module, ngspice, xschem, Magic, Netgen, KLayout, OpenVAF, the SKY130 PDK with its sky130A kit
+under `$PDK_ROOT`, and `signoff`, the sign-off command. `make` checks them before any work and
+stops with one line that names the first one missing. It then builds the project's own Python
+environment in build/venv (numpy, scipy, jinja2, pandas and pytest from PyPI, and this package),
+so nothing has to be installed by hand.
+
 | command | what it does |
 |---|---|
 | `make` | the main job: tables, sizing, rendering, netlist from the schematic, layout, views, and `signoff run signoff/csa.toml` |
@@ -21,14 +28,14 @@ the nbias filter is gone.
 | `make size` | `cobsizer size csa`: sizes the CSA and writes designs/csa/sizing.json |
 | `make render` | `cobsizer render`: fills designs/csa/csa.sch and benches/csa/*.sp from the sizing |
 | `make opcheck` | `cobsizer opcheck`: holds every transistor's ID and gm at each corner against the sizing |
+| `make tools` | the check of the machine that every other target starts with |
 
-`.ci/run` installs what it uses, makes the netlist and the layout from source and calls `make test`.
+`.ci/run` adds only Debian's packages that make needs and xschem's folder in HOME, makes the
+netlist and the layout from source and calls `make test`.
 
 ## Tools
 
-The project needs ngspice, xschem, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`, and
-Python 3.11 with numpy, scipy, jinja2 and pandas. It also needs `signoff`, the sign-off command
-installed on the machine, which runs DRC, LVS, extraction and every testbench over the corners of
+`signoff` runs DRC, LVS, extraction and every testbench over the corners of
 signoff/csa.limits.toml and plants the faults of signoff/csa.toml. Its last line is the verdict.
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which is printed at the end of `make test`.
