@@ -101,6 +101,17 @@ def _opcheck(args):
         raise SystemExit(1)
 
 
+def _layoutcheck(args):
+    try:
+        from .layoutcheck import run
+    except ImportError as error:
+        raise SystemExit(f"layout: FAIL, the check cannot run without klayout.db ({error})")
+    lines, passed = run(args.gds, args.cell)
+    print("\n".join(lines))
+    if not passed:
+        raise SystemExit(1)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cobsizer", description="Sizing and views of the SKY130 pixel CSA.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -156,6 +167,11 @@ def main(argv=None):
     window = commands.add_parser("window", help="Ikrum window of a core from its figures at the corners")
     window.add_argument("core", help="TOML with [[peak]] and [[return]] corners")
     window.set_defaults(run=_window)
+
+    layoutcheck = commands.add_parser("layoutcheck", help="layout checks of the GDS, from its own shapes and labels")
+    layoutcheck.add_argument("gds", nargs="?", default="build/gds/csa.gds")
+    layoutcheck.add_argument("--cell", default="csa")
+    layoutcheck.set_defaults(run=_layoutcheck)
 
     args = parser.parse_args(argv)
     args.run(args)
