@@ -176,8 +176,12 @@ Findings on the extracted v0 cell
        pass on v0 and a deleted ring of the project's own would not be caught.
      - high
      - M1 drawn without the generator's ring, inside the project's own ring of one procedure call.
-     - Comes with the guard-ring issue: the layout check's generated cases and the
-       guard_ring_deleted fault. Open in signoff/pending.
+     - tests/test_layoutcheck.py runs the layout check (cobsizer/layoutcheck.py) on layouts that
+       tests/cases/layoutcheck_cases.py draws at test time: a closed ring passes; a 5 nm gap on
+       either side, a ring not on vss, a ring around another device and a ring holding M1 and
+       another device each fail. The guard_ring_deleted fault of signoff/csa.toml deletes the
+       ring's call and must make `make check-layout` print "guard ring: FAIL"; DRC and LVS were
+       run once on that copy and pass.
    * - DR13
      - A pfet Cg13 with its gate on kg sits in weak inversion at M14's gate-source voltage and gives
        0.37 to 0.43 pF, which doubles the slow-loop undershoot, and a sizing from Cox·W·L overstates

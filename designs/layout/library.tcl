@@ -12,6 +12,8 @@ namespace eval layout {
     dict set ruleset spine_clearance   0.64
     dict set ruleset gate_link_outside 1.5
     dict set ruleset plate_lift        1.5
+    dict set ruleset guard_clearance   0.6
+    dict set ruleset guard_contact_end 0.3
     dict set ruleset plate_contact     0.2
 
     # device wiring
@@ -168,7 +170,9 @@ proc layout::measure_mos {cell type gate_side bare} {
     load $cell
     select top cell
     set bbox [box values]
+    # without the generator's ring the cell's own box stands for it
     set ring [property FIXED_BBOX]
+    if {$ring eq ""} {set ring $bbox}
     lassign [layer_bbox mcon] x1 y1 x2 y2
     if {$bare} {
         set gates [chunks_along mcon [expr {($y1 + $y2) / 2}] $x1 $x2]
@@ -201,14 +205,14 @@ proc layout::measure_mim {cell} {
 
 # DEVICE CELLS
 # One generated cell for each set of parameters. The generator's w is the finger width.
-proc layout::mos_cell {type model finger_w l nf gate_side bare} {
+proc layout::mos_cell {type model finger_w l nf gate_side bare {guard 1}} {
     variable cells
     if {$gate_side eq "top"} {
         set contacts {topc 1 botc 0}
     } else {
         set contacts {topc 0 botc 1}
     }
-    set arguments [list w $finger_w l $l nf $nf guard 1 {*}$contacts]
+    set arguments [list w $finger_w l $l nf $nf guard $guard {*}$contacts]
     if {$bare} {lappend arguments viasrc 0 viadrn 0}
     set key "$model $arguments"
     if {![dict exists $cells $key]} {
@@ -269,14 +273,14 @@ proc layout::res_cell {model w l} {
     return [dict get $cells $key]
 }
 
-proc layout::device_cell {device {gate_side top} {bare 0} {nf ""}} {
+proc layout::device_cell {device {gate_side top} {bare 0} {nf ""} {guard 1}} {
     switch [dict get $device type] {
         mim {return [mim_cell [dict get $device w] [dict get $device l]]}
         res {return [res_cell [dict get $device model] [dict get $device w] [dict get $device l]]}
     }
     if {$nf eq ""} {set nf [dict get $device nf]}
     return [mos_cell [dict get $device type] [dict get $device model] [dict get $device finger_w] \
-        [dict get $device l] $nf $gate_side $bare]
+        [dict get $device l] $nf $gate_side $bare $guard]
 }
 
 proc layout::device {name} {
@@ -382,6 +386,27 @@ proc layout::tie_to_ring {frame column} {
         paint_box m1 [expr {$x - $column_half}] $ring_y [expr {$x + $column_half}] $end
         cut_at mcon $x $ring_y
     }
+}
+
+# A closed p+ substrate ring in local interconnect on the centre line of the box, tied to NET by
+# one cut and via at the middle of its bottom side, which is returned as a metal2 pin. Contacts
+# stop short of the corners, as in the kit's own guard rings.
+proc layout::guard_ring {net x1 y1 x2 y2} {
+    rules li_half guard_contact_end
+    foreach {ax ay bx by} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        paint_box li [expr {$ax - $li_half}] [expr {$ay - $li_half}] [expr {$bx + $li_half}] [expr {$by + $li_half}]
+        paint_box psd [expr {$ax - $li_half}] [expr {$ay - $li_half}] [expr {$bx + $li_half}] [expr {$by + $li_half}]
+        if {$ax == $bx} {
+            paint_box psc [expr {$ax - $li_half}] [expr {$ay + $guard_contact_end}] \
+                [expr {$bx + $li_half}] [expr {$by - $guard_contact_end}]
+        } else {
+            paint_box psc [expr {$ax + $guard_contact_end}] [expr {$ay - $li_half}] \
+                [expr {$bx - $guard_contact_end}] [expr {$by + $li_half}]
+        }
+    }
+    set x [expr {($x1 + $x2) / 2}]
+    body_tap $x $y1
+    return [list $net $x $y1 m2]
 }
 
 proc layout::body_tap {x y} {

@@ -46,7 +46,8 @@ proc csa::cells {} {
     foreach name [concat [concat {*}$rows_below] [concat {*}$rows_above] M10 M11 Cf] {
         layout::device_cell [layout::device $name]
     }
-    foreach name {M1 M3 M4} {
+    layout::device_cell [layout::device M1] top 1 "" 0
+    foreach name {M3 M4} {
         layout::device_cell [layout::device $name] top 1
     }
     set M2 [layout::device M2]
@@ -225,28 +226,49 @@ proc csa::place_m3 {} {
 }
 
 # M1
-# M1 keeps input_room of free space to the spine and to the lower half, for a guard ring. Its drain
-# columns rise through the gate row to the spine, and the gate row is carried out to the right
-# into the input wire.
+# M1 keeps input_room of free space to the spine and to the lower half. It is drawn without the
+# generator's ring: its sources are strapped to vss in metal1 below it, its drains rise through
+# the gate row to the spine, and its gate row is carried out to the right into the input wire.
+# The project's guard ring closes around all of it, and every net crosses the ring in metal.
 proc csa::place_m1 {} {
     variable core
-    layout::rules input_room
+    layout::rules input_room strap_drop pin_outside guard_clearance
     set M1 [layout::device M1]
-    lassign [layout::device_cell $M1 top 1] cell shape
+    lassign [layout::device_cell $M1 top 1 "" 0] cell shape
     lassign [dict get $shape bbox] bx1 by1 bx2 by2
     set ox [expr {$core(lower_right) + $input_room - $bx1}]
-    set oy [expr {-$input_room - [lindex [dict get $shape ring] 3]}]
+    set oy [expr {-$input_room - $by2}]
     layout::place_cell M1 $cell $ox $oy
     layout::report_place M1 core [expr {$ox + $bx1}] [expr {$oy + $by1}]
     set core(m1_right) [expr {$ox + $bx2}]
     set input [layout::mos_frame $shape $ox $oy]
-    lappend core(spine_xs) {*}[layout::carry_columns $M1 $input $core(fold) rise_to 0]
+
+    # columns
+    set strap_y [expr {$oy + $by1 - $strap_drop}]
+    set source_xs {}
+    foreach column [dict get $input columns] net [layout::column_nets $M1 $input] {
+        if {$net eq $core(fold)} {
+            layout::rise_to $input $column 0
+            lappend core(spine_xs) [lindex $column 0]
+        } else {
+            layout::drop_to $input $column $strap_y 0
+            lappend source_xs [lindex $column 0]
+        }
+    }
+    layout::gate_bar $input
+    set exit [expr {$ox + $bx1 - $pin_outside}]
+    layout::wire_m1 [concat $exit $source_xs] $strap_y
+    layout::cut_at via1 $exit $strap_y
+    lappend core(down) [list [dict get $M1 s] $exit $strap_y m2]
     lassign [layout::gate_exit $input right] core(in_x) core(in_y)
     set core(in_xs) [list $core(in_x)]
-    set x [layout::ring_edge $input left]
-    set y [layout::ring_edge $input bottom]
-    layout::body_tap $x $y
-    lappend core(down) [list [dict get $M1 b] $x $y m2]
+
+    # GUARD RING
+    set left [expr {$exit - $guard_clearance}]
+    set right [expr {$ox + $bx2 + $guard_clearance}]
+    set bottom [expr {$strap_y - $guard_clearance}]
+    set top [expr {$oy + $by2 + $guard_clearance}]
+    lappend core(down) [layout::guard_ring [dict get $M1 b] $left $bottom $right $top]
 }
 
 # CF

@@ -17,17 +17,18 @@ The machine must hold these before the first command: GNU make, python3 (3.11 or
 venv module, ngspice, xschem, Magic, Netgen, KLayout, OpenVAF, the SKY130 PDK with its sky130A kit
 under `$PDK_ROOT`, and `signoff`, the sign-off command. `make` checks them before any work and
 stops with one line that names the first one missing. It then builds the project's own Python
-environment in build/venv (numpy, scipy, jinja2, pandas and pytest from PyPI, and this package),
+environment in build/venv (numpy, scipy, jinja2, pandas, klayout and pytest from PyPI, and this package),
 so nothing has to be installed by hand.
 
 | command | what it does |
 |---|---|
 | `make` | the main job: tables, sizing, rendering, netlist from the schematic, layout, views, and `signoff run signoff/csa.toml` |
-| `make test` | the transistor tables, pytest, the operating-point check, then `signoff run signoff/csa.toml`, then the open items of signoff/pending |
+| `make test` | the transistor tables, pytest, the operating-point check, the layout check, then `signoff run signoff/csa.toml`, then the open items of signoff/pending |
 | `make tables` | gm/ID tables of nfet_01v8 and pfet_01v8 at the five process corners into build/tables, rebuilt only when stale |
 | `make size` | `cobsizer size csa`: sizes the CSA and writes designs/csa/sizing.json |
 | `make render` | `cobsizer render`: fills designs/csa/csa.sch and benches/csa/*.sp from the sizing |
 | `make opcheck` | `cobsizer opcheck`: holds every transistor's ID and gm at each corner against the sizing |
+| `make check-layout` | the layout check of M1's guard ring on build/gds/csa.gds |
 | `make tools` | the check of the machine that every other target starts with |
 
 `.ci/run` adds only Debian's packages that make needs and xschem's folder in HOME, makes the
@@ -88,8 +89,9 @@ from 76 to 109 %, because the MIM capacitor itself moves by +21 and -18 % over t
 The baseline moves by 37 to 54 mV for 5 nA of leakage (limit 10 mV), because Rf of a 10 nA
 Krummenacher pair is near 15 MOhm.
 
-Both planted faults are caught. Cf doubled gives a peak of 46 to 50 %, and the Ikrum mirror cut
-tenfold gives return times from 2207 ns to the 3000 ns run length.
+The planted faults are caught. Cf doubled gives a peak of 46 to 50 %, the Ikrum mirror cut
+tenfold gives return times from 2207 ns to the 3000 ns run length, and the deleted guard ring
+fails the layout check (see Layout).
 
 `make corners` ran the step, noise, loop and supply testbenches on the extracted v1 netlist (commit
 8f71589, before the tool's sizing) at all 135 crossings of process, passive corner, supply and temperature (6 minutes on 8 cores).
@@ -202,6 +204,42 @@ with one ngspice start per L and VSB, as the gm/ID starter kit's sweep does (289
 The tables hold one width. A 1 um nfet carries 6 % less current per um than the 5 um table at
 VGS 0.4 V, so devices as narrow as M10 are predicted a few percent off.
 
+## Layout
+
+The CSA is laid out by designs/csa/layout/csa.tcl, which holds the CSA's placement data and
+floorplan, over the shared library designs/layout/library.tcl (namespace `layout`, its
+dimensions in one ruleset dict). Building a block is a call of `layout::build`, and the
+Makefile's netlist, layout and LEF rules are pattern rules over `BLOCKS`. Devices come from
+Magic's sky130 generators with sizes read from the netlist.
+
+The input device M1 is drawn without the generator's own tap ring. Its sources are strapped to
+vss in metal1, and it stands alone in the project's closed p+ substrate ring, drawn by one call of
+`layout::guard_ring` and tied to vss. The gate, the drains and the source strap cross the ring in
+metal, and the ring is never broken.
+
+`make check-layout` runs `cobsizer layoutcheck` (KLayout Python) on build/gds/csa.gds. It finds
+M1 from the layout itself, as the nfet whose gate is on the net labelled `in`, and checks that a
+closed p+ tap ring holds M1's diffusion and no other device's and is on the net labelled `vss`.
+The fault guard_ring_deleted deletes the ring's call, and the check fails on it with
+`guard ring: FAIL`, while DRC and LVS still pass on that copy.
+
+The ring, against the same design before it (`signoff run signoff/csa.toml` on both), moved
+no binding row by more than a tenth of its figure:
+
+| figure | generator's ring | project's ring |
+|---|---|---|
+| peak_output, worst | 88.13 % | 88.14 % |
+| rise_time, worst | 18.65 ns | 18.66 ns |
+| return_time, worst | 613.5 ns | 613.75 ns |
+| enc, worst | 143.09 e- | 143.07 e- |
+| supply_rejection, worst | -22.01 dB | -22.03 dB |
+| peak_output_light_load, worst | 99.19 % | 99.20 % |
+| return_time_mismatch, worst | 423.5 ns | 417.75 ns |
+| capacitance of `in` | 4.04 fF | 3.99 fF |
+| cell area | 4337 um² | 4238 um² |
+
+Gain (67.72 dB), power (27.87 uW) and the Ikrum rows (719 ns, 87.58 %) did not move.
+
 ## Design equations
 
 `cobsizer.equations` holds the CSA's design equations as pure functions in SI units: the folded
@@ -251,7 +289,7 @@ ideal CSA deck within 0.1 % (tests/test_equations.py).
 | testbenches | benches/csa/*.sp | `make render` | tests/test_render.py |
 | netlist | designs/csa/csa.spice | `make netlist` | .ci/run makes it again and compares; tests/test_netlist.py at two paths |
 | symbol | designs/csa/csa.sym | drawn | tests/test_netlist.py netlists a testbench through it and compares the port order |
-| layout | build/gds/csa.gds | `make layout` from designs/csa/layout/csa.tcl | signoff's drc, lvs and pex |
+| layout | build/gds/csa.gds | `make layout` from designs/csa/layout/csa.tcl and designs/layout/library.tcl | signoff's drc, lvs and pex; `make check-layout` |
 | LEF | lef/csa.lef | `make views` with Magic | signoff's lef and rebuilt |
 | Verilog-A | designs/csa/csa.va, compiled to build/va/csa.osdi | `make views` with OpenVAF | tests/test_veriloga.py, the step testbench at tt on the model and on the extracted cell |
 
