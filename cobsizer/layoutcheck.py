@@ -16,7 +16,18 @@ STACK = ["li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "v
 
 INPUT_NET = "in"
 GROUND_NET = "vss"
+REFERENCE_NET = "vref"
+OUTPUT_NET = "out"
 GAP_SEARCH_UM = 0.25
+
+CENTROID_LIMIT_UM = 0.05
+SHIELD_REACH_UM = 0.5
+SHIELD_SHARE = 0.9
+WIRE_END_UM = 1.0
+
+# Layers under and over each shielded metal. Local interconnect is taken as the layer under met1.
+SHIELDED_LAYERS = {"met1": ("li", "met2"), "met2": ("met1", "met3"), "met3": ("met2", "met4"),
+                   "met4": ("met3", "met5")}
 
 
 class LayoutError(Exception):
@@ -33,6 +44,19 @@ class Label:
     layer: str
     x: float
     y: float
+
+
+# Gate in database units
+@dataclass
+class Gate:
+    polygon: db.Polygon
+    box: db.Box
+    x: float
+    y: float
+    area: float
+    width: float
+    length: float
+    terminals: frozenset
 
 
 # EXTRACTION
@@ -56,6 +80,7 @@ class Extraction:
         self.labels = self._labels()
         self.layout.flatten(top.cell_index(), -1, True)
         self.region = {name: self._region(layer) for name, layer in LAYERS.items()}
+        self.region["source_drain"] = self.region["diff"] - (self.region["poly"] - self.region["poly_resistor"])
         self._connect()
 
         self.nets = {}
@@ -167,6 +192,59 @@ class Extraction:
             raise CheckFailed(f"no nfet gate is on the net {INPUT_NET} labelled at {self.point(self.input_label)}")
         return gates, self.islands().interacting(gates)
 
+    # A gate's terminals are the diffusion pieces along its edges, probed in a strip of two
+    # database units beside each edge. The strips are taken in x and in y apart, so that a
+    # diffusion touching a corner only is not taken for a terminal. The length runs between the
+    # sides that hold the terminals.
+    def gate(self, polygon):
+        box = polygon.bbox()
+        terminals, edge = set(), {}
+        for along_x, strips in ((True, db.Region(polygon).sized(2, 0)), (False, db.Region(polygon).sized(0, 2))):
+            pieces = strips & self.region["source_drain"]
+            edge[along_x] = sum(max(piece.bbox().width(), piece.bbox().height()) for piece in pieces.each())
+            for piece in pieces.each():
+                for part in piece.decompose_trapezoids():
+                    centre = part.bbox().center()
+                    if piece.inside(centre):
+                        net = self.l2n.probe_net(self.conductor["source_drain"], centre)
+                        if net is not None:
+                            terminals.add(net.cluster_id)
+                        break
+        x, y, area = _centroid(polygon)
+        length = box.width() if edge[True] >= edge[False] else box.height()
+        return Gate(polygon, box, x, y, area, area / length, length, frozenset(terminals))
+
+    def gates_on(self, name, gates):
+        return [self.gate(polygon) for polygon in gates.overlapping(self.net_shapes(name, "poly")).each()]
+
+    def um(self, value):
+        return f"{value * self.dbu:.3f}"
+
+    def coordinates(self, x, y):
+        return f"({self.um(x)}, {self.um(y)}) um"
+
+    # WIRE ENDS
+    # The input may leave its shield within 1 um of a contact that lands on a device and of the
+    # via3 on Cf's top plate. The distance is taken in x and in y, a square around each cut.
+    def input_ends(self):
+        device = self.region["diff"] + self.region["poly"]
+        cuts = self.net_shapes(INPUT_NET, "licon").overlapping(device)
+        cuts += self.net_shapes(INPUT_NET, "mcon").overlapping(device)
+        cuts += self.net_shapes(INPUT_NET, "via3_plate")
+        reach = int(round(WIRE_END_UM / self.dbu))
+        return cuts.merged().sized(reach)
+
+
+def _centroid(polygon):
+    points = list(polygon.each_point_hull())
+    twice_area = x = y = 0
+    for first, second in zip(points, points[1:] + points[:1]):
+        cross = first.x * second.y - second.x * first.y
+        twice_area += cross
+        x += (first.x + second.x) * cross
+        y += (first.y + second.y) * cross
+    return x / (3 * twice_area), y / (3 * twice_area), abs(twice_area) / 2
+
 
 # GUARD RING
 def _polygon_region(points):
@@ -229,8 +307,293 @@ def guard_ring(extraction):
     raise CheckFailed(innermost)
 
 
+# COMMON CENTROID
+# M11 is every nfet gate on out. M10 is every nfet gate on vref that shares a diffusion net with
+# M11, which is the source net ks, so that M9 on vref and the dummies are left out.
+def _pair(extraction):
+    missing = [net for net in (REFERENCE_NET, OUTPUT_NET) if net not in extraction.nets]
+    if missing:
+        raise CheckFailed(f"no net labelled {' or '.join(missing)} on li or metal, so M10 and M11 cannot be found")
+    n_gates = extraction.n_gates()
+    m11 = extraction.gates_on(OUTPUT_NET, n_gates)
+    if not m11:
+        raise CheckFailed(f"no nfet gate is on the net {OUTPUT_NET}, so M11 cannot be found")
+    sources = frozenset().union(*(gate.terminals for gate in m11))
+    m10 = [gate for gate in extraction.gates_on(REFERENCE_NET, n_gates) if gate.terminals & sources]
+    if not m10:
+        raise CheckFailed(f"no nfet gate on {REFERENCE_NET} shares a source with M11 at "
+                          f"{_boxes(extraction, m11)}, so M10 cannot be found")
+
+    counts = [f"{name} has {len(gates)} gate{'s' if len(gates) != 1 else ''} at {_boxes(extraction, gates)}"
+              for name, gates in (("M10", m10), ("M11", m11)) if len(gates) != 2]
+    if counts:
+        raise CheckFailed(f"{' and '.join(counts)}, while the A B B A row needs two halves of each")
+    return m10, m11
+
+
+def _boxes(extraction, gates):
+    return " and ".join(extraction.microns(gate.box) for gate in gates)
+
+
+def _size(extraction, gate):
+    return f"W {extraction.um(gate.width)} um and L {extraction.um(gate.length)} um"
+
+
+def _same_size(first, second):
+    return abs(first.width - second.width) < 0.5 and abs(first.length - second.length) < 0.5
+
+
+def _centre(gates):
+    area = sum(gate.area for gate in gates)
+    return sum(gate.x * gate.area for gate in gates) / area, sum(gate.y * gate.area for gate in gates) / area
+
+
+# along and across the row
+def _spans(box, along_x):
+    if along_x:
+        return (box.left, box.right), (box.bottom, box.top)
+    return (box.bottom, box.top), (box.left, box.right)
+
+
+# The dummy is the nearest gate beyond the outermost half that overlaps it across the row, so that
+# any other gate standing between them is taken for the dummy and fails.
+def _dummy(extraction, end, name, outer, along_x, n_gates):
+    (low, high), across = _spans(outer.box, along_x)
+    beyond = []
+    for polygon in extraction.gates().each():
+        (gate_low, gate_high), gate_across = _spans(polygon.bbox(), along_x)
+        if gate_across[0] >= across[1] or gate_across[1] <= across[0]:
+            continue
+        if end in ("left", "lower") and gate_high <= low:
+            beyond.append((low - gate_high, polygon))
+        elif end in ("right", "upper") and gate_low >= high:
+            beyond.append((gate_low - high, polygon))
+    where = f"{name} at {extraction.microns(outer.box)}"
+    if not beyond:
+        return None, f"no dummy stands at the {end} end of the row, beyond {where}"
+
+    polygon = min(beyond, key=lambda item: (item[0], item[1].bbox().left, item[1].bbox().bottom))[1]
+    gate = extraction.gate(polygon)
+    problems = []
+    if not (db.Region(polygon) - n_gates).is_empty():
+        problems.append("is not an nfet")
+    nets = extraction.labels_on("poly", db.Region(polygon))
+    if GROUND_NET not in nets:
+        problems.append(f"is on {'the net ' + ', '.join(nets) if nets else 'no labelled net'}, not on {GROUND_NET}")
+    if not _same_size(gate, outer):
+        problems.append(f"has {_size(extraction, gate)}, not the {_size(extraction, outer)} of {name}")
+    if problems:
+        return None, (f"the gate at the {end} end of the row at {extraction.microns(gate.box)}, next to {where}, "
+                      f"{' and '.join(problems)}")
+    return gate, None
+
+
+def common_centroid(extraction):
+    m10, m11 = _pair(extraction)
+    problems = []
+
+    # centroids
+    limit = CENTROID_LIMIT_UM / extraction.dbu
+    x10, y10 = _centre(m10)
+    x11, y11 = _centre(m11)
+    apart = [f"{extraction.um(abs(a - b))} um apart in {axis}" for axis, a, b in (("x", x10, x11), ("y", y10, y11))
+             if abs(a - b) > limit + 1e-6]
+    if apart:
+        problems.append(f"the centroids of M10 at {extraction.coordinates(x10, y10)} and M11 at "
+                        f"{extraction.coordinates(x11, y11)} are {' and '.join(apart)}")
+
+    # halves
+    xs = [gate.x for gate in m10 + m11]
+    ys = [gate.y for gate in m10 + m11]
+    along_x = max(xs) - min(xs) >= max(ys) - min(ys)
+    for name, gates in (("M10", m10), ("M11", m11)):
+        first, second = sorted(gates, key=lambda gate: _spans(gate.box, along_x)[0])
+        if not _same_size(first, second):
+            problems.append(f"the halves of {name} differ, {_size(extraction, first)} at "
+                            f"{extraction.microns(first.box)} against {_size(extraction, second)} at "
+                            f"{extraction.microns(second.box)}")
+
+    # row and dummies
+    named = sorted([("M10", gate) for gate in m10] + [("M11", gate) for gate in m11],
+                   key=lambda item: _spans(item[1].box, along_x)[0])
+    across = [_spans(gate.box, along_x)[1] for _, gate in named]
+    if max(low for low, _ in across) >= min(high for _, high in across):
+        problems.append(f"the halves at {_boxes(extraction, [gate for _, gate in named])} do not stand in one row")
+        raise CheckFailed(", ".join(problems))
+    n_gates = extraction.n_gates()
+    dummies = []
+    for end, (name, outer) in zip(("left", "right") if along_x else ("lower", "upper"), (named[0], named[-1])):
+        dummy, problem = _dummy(extraction, end, name, outer, along_x, n_gates)
+        if problem:
+            problems.append(problem)
+        else:
+            dummies.append(dummy)
+    if problems:
+        raise CheckFailed(", ".join(problems))
+
+    order = " ".join("A" if name == "M10" else "B" for name, _ in named)
+    sizes = f"halves of {_size(extraction, m10[0])}"
+    if not _same_size(m10[0], m11[0]):
+        sizes = f"halves of M10 with {_size(extraction, m10[0])} and of M11 with {_size(extraction, m11[0])}"
+    return (f"M10 and M11 centred at {extraction.coordinates(x10, y10)} and {extraction.coordinates(x11, y11)} "
+            f"in the row {order}, {sizes}, dummies on {GROUND_NET} at {_boxes(extraction, dummies)}")
+
+
+# SHIELD
+# A stretch is one piece of input metal on one layer, and each stretch must be shielded over 90 %
+# of its length. The stretch is cut into slabs along x, and a slab is measured along its longer
+# side, which is exact on Manhattan wires. A point along a slab is shielded when metal within
+# 0.5 um on both sides is on vss, or on the input itself as at a corner, or when vss on the layer
+# below or above covers the slab's whole width there. Slabs of one direction lying side by side,
+# such as a wire and a pad on its edge, form one run whose length is counted once. A point is
+# left out wherever any part of the run's width lies within a wire end.
+def _union(intervals):
+    merged = []
+    for low, high in sorted(intervals):
+        if high <= low:
+            continue
+        if merged and low <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], high)
+        else:
+            merged.append([low, high])
+    return [tuple(interval) for interval in merged]
+
+
+def _without(whole, parts):
+    remaining = []
+    for low, high in _union(whole):
+        start = low
+        for part_low, part_high in _union(parts):
+            if part_high <= start or part_low >= high:
+                continue
+            if part_low > start:
+                remaining.append((start, part_low))
+            start = max(start, part_high)
+        if start < high:
+            remaining.append((start, high))
+    return remaining
+
+
+def _intersection(first, second):
+    return _union([(max(a, c), min(b, d)) for a, b in first for c, d in second])
+
+
+def _total(intervals):
+    return sum(high - low for low, high in intervals)
+
+
+def _projection(region, along_x, span):
+    intervals = []
+    for polygon in region.each():
+        box = polygon.bbox()
+        low, high = (box.left, box.right) if along_x else (box.bottom, box.top)
+        intervals.append((max(low, span[0]), min(high, span[1])))
+    return _union(intervals)
+
+
+@dataclass
+class Slab:
+    box: db.Box
+    along_x: bool
+    span: tuple
+    gaps: list
+    ends: list
+
+
+def _slab(box, beside, cover, ends, reach):
+    along_x = box.width() >= box.height()
+    # The windows reach one database unit past 0.5 um, so that metal exactly 0.5 um away overlaps them.
+    if along_x:
+        span = (box.left, box.right)
+        windows = [db.Box(box.left, box.bottom - reach - 1, box.right, box.bottom),
+                   db.Box(box.left, box.top, box.right, box.top + reach + 1)]
+    else:
+        span = (box.bottom, box.top)
+        windows = [db.Box(box.left - reach - 1, box.bottom, box.left, box.top),
+                   db.Box(box.right, box.bottom, box.right + reach + 1, box.top)]
+    first, second = (_projection(beside & db.Region(window), along_x, span) for window in windows)
+    over = _without([span], _projection(db.Region(box) - cover, along_x, span))
+    shielded = _union(_intersection(first, second) + over)
+    return Slab(box, along_x, span, _without([span], shielded), _projection(ends & db.Region(box), along_x, span))
+
+
+def _touch(first, second):
+    if first.along_x != second.along_x:
+        return False
+    if first.along_x:
+        beside = first.box.top == second.box.bottom or second.box.top == first.box.bottom
+    else:
+        beside = first.box.right == second.box.left or second.box.right == first.box.left
+    return beside and min(first.span[1], second.span[1]) > max(first.span[0], second.span[0])
+
+
+def _runs(slabs):
+    runs = []
+    for slab in slabs:
+        joined = [run for run in runs if any(_touch(slab, other) for other in run)]
+        for run in joined:
+            runs.remove(run)
+        runs.append(sum(joined, [slab]))
+    return runs
+
+
+# run length, shielded length and unshielded pieces, without the ends
+def _measure(run):
+    ends = [interval for slab in run for interval in slab.ends]
+    measured = _without([slab.span for slab in run], ends)
+    gaps = _without([interval for slab in run for interval in slab.gaps], ends)
+    along_x = run[0].along_x
+    low = min(slab.box.bottom if along_x else slab.box.left for slab in run)
+    high = max(slab.box.top if along_x else slab.box.right for slab in run)
+    pieces = [(gap_high - gap_low, db.Box(gap_low, low, gap_high, high) if along_x else
+               db.Box(low, gap_low, high, gap_high)) for gap_low, gap_high in gaps]
+    return _total(measured), _total(measured) - _total(gaps), pieces
+
+
+def shield(extraction):
+    if GROUND_NET not in extraction.nets:
+        raise CheckFailed(f"no net labelled {GROUND_NET} on li or metal, so nothing can shield {INPUT_NET}")
+    reach = int(round(SHIELD_REACH_UM / extraction.dbu))
+    ends = extraction.input_ends()
+
+    # stretches
+    stretches = []
+    for layer, (below, above) in SHIELDED_LAYERS.items():
+        wire = extraction.net_shapes(INPUT_NET, layer)
+        beside = extraction.net_shapes(GROUND_NET, layer) + wire
+        cover = extraction.net_shapes(GROUND_NET, below) + extraction.net_shapes(GROUND_NET, above)
+        for polygon in wire.each():
+            slabs = [_slab(part.bbox(), beside, cover, ends, reach) for part in polygon.decompose_trapezoids()]
+            length, shielded, pieces = 0, 0, []
+            for run in _runs(slabs):
+                run_length, run_shielded, run_pieces = _measure(run)
+                length += run_length
+                shielded += run_shielded
+                pieces += run_pieces
+            if length > 0:
+                stretches.append((layer, polygon.bbox(), length, shielded, pieces))
+    if not stretches:
+        raise CheckFailed(f"{INPUT_NET} has no metal on met1 to met4 beyond {WIRE_END_UM:g} um of its "
+                          f"device contacts and Cf's plate, so its shield cannot be measured")
+
+    # least shielded stretch
+    length = sum(stretch[2] for stretch in stretches)
+    share = f"{100 * sum(stretch[3] for stretch in stretches) / length:.2f} % of the input net shielded"
+    # Of equal shares the longer stretch is reported, and of equal pieces the one further left and down.
+    layer, box, worst_length, worst_shielded, pieces = min(
+        stretches, key=lambda stretch: (stretch[3] / stretch[2], -stretch[2], stretch[1].left, stretch[1].bottom))
+    worst = f"{100 * worst_shielded / worst_length:.2f} %"
+    if worst_shielded < SHIELD_SHARE * worst_length:
+        _, gap = max(pieces, key=lambda piece: (piece[0], -piece[1].left, -piece[1].bottom))
+        raise CheckFailed(f"the {layer} stretch {extraction.microns(box)} is shielded over {worst} of its "
+                          f"{extraction.um(worst_length)} um, the longest unshielded piece is at "
+                          f"{extraction.microns(gap)}, {share}")
+    count = f"{len(stretches)} stretch{'es' if len(stretches) != 1 else ''}"
+    return f"{count} of {extraction.um(length)} um, the least shielded at {worst}, {share}"
+
+
 # CHECKS
-CHECKS = [("guard ring", guard_ring)]
+CHECKS = [("guard ring", guard_ring), ("common centroid", common_centroid), ("shield", shield)]
 
 
 def run(path, cell="csa"):

@@ -38,6 +38,10 @@ def schematic(tmp_path_factory):
     op = {}
     for name, quantity, value in re.findall(r"@m\.xdut\.x(\w+)\.\S+\[(\w+)\] = (\S+)", result.stdout):
         op.setdefault(name.upper(), {})[quantity] = abs(float(value))
+    # the Krummenacher pair is drawn as two halves each; the equations see the whole device
+    for whole in ("M10", "M11"):
+        halves = [op.pop(whole + half) for half in ("A", "B")]
+        op[whole] = {quantity: sum(h[quantity] for h in halves) for quantity in halves[0]}
     assert "M1" in op and "M10" in op, result.stdout[-800:]
     figures = {}
     for bench in ("step", "loop", "noise"):

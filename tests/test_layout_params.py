@@ -20,7 +20,7 @@ def test_design_netlist_gives_every_device():
     ports, devices = parse_subckt(text, "csa")
     assert ports == ["in", "out", "vdd", "vss", "ikrum", "ibias"]
     names = {device.name for device in devices}
-    assert {"M1", "M10", "M11", "M12", "M13", "Cf"} <= names
+    assert {"M1", "M10a", "M10b", "M11a", "M11b", "MD1", "MD2", "M12", "M13", "Cf"} <= names
     cf = next(device for device in devices if device.name == "Cf")
     assert cf.nets == ["in", "out"]
 

@@ -5,7 +5,7 @@ import pytest
 from benchrun import kit_header, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
-FEEDBACK = {"XCf", "XM10", "XM11", "XM12", "XM13", "XM14", "XM15", "XM16"}
+FEEDBACK = {"XCf", "XM10a", "XM10b", "XM11a", "XM11b", "XM12", "XM13", "XM14", "XM15", "XM16"}
 
 
 def gain_db(bench_text, cell_text, folder):

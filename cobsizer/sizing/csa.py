@@ -26,7 +26,14 @@ NETS = {
     "M15": ("ikrum", "ikrum", "vss", "vss"), "M16": ("ks", "ikrum", "vss", "vss"),
     "R17": ("pbias", "pdiode", "vdd"), "M18": ("vdd", "pbias", "vdd", "vdd"),
 }
-ORDER = tuple(NETS)
+# The pair is drawn in halves, A B B A, with a dummy at each end of its row, all on vss. The sizing
+# works on whole devices and the record gives each half half of its device.
+HALVES = {"M10a": "M10", "M10b": "M10", "M11a": "M11", "M11b": "M11"}
+DUMMIES = {"MD1": "M10", "MD2": "M10"}
+NETS.update({half: NETS[device] for half, device in HALVES.items()})
+NETS.update({dummy: ("vss", "vss", "vss", "vss") for dummy in DUMMIES})
+ORDER = ("M1", "M2", "M3", "M4", "Cf", "M5", "M6", "M7", "M8", "M9", "M10a", "M11a", "M12", "M13", "M14", "M15",
+         "M16", "R17", "M18", "M10b", "M11b", "MD1", "MD2")
 
 
 class SizingError(Exception):
@@ -520,15 +527,26 @@ def point_record(name, bias, hvt):
             "vds": point["vds"], "vgs": point["at"]["vgs"], "region": region(point)}
 
 
+def half_of(size):
+    return dict(size, w=round(size["w"] / 2, 6))
+
+
 def sizing_record(result, window, inputs):
     design, corners = result["design"], result["corners"]
     devices = {}
     for name in ORDER:
-        record = device_record(name, design[name])
+        if name in DUMMIES:
+            devices[name] = device_record(name, half_of(design[DUMMIES[name]]))
+            continue
+        whole = HALVES.get(name, name)
+        size = half_of(design[whole]) if name in HALVES else design[whole]
+        record = device_record(name, size)
         predicted = {}
         for corner in corners:
-            point = point_record(name, result["points"][corner["name"]], result["hvt"][corner["name"]])
+            point = point_record(whole, result["points"][corner["name"]], result["hvt"][corner["name"]])
             if point is not None:
+                if name in HALVES:
+                    point = dict(point, id=point["id"] / 2, gm=point["gm"] / 2, gds=point["gds"] / 2)
                 predicted[corner["name"]] = point
         if predicted:
             record["corners"] = predicted

@@ -105,8 +105,8 @@ C {sky130_fd_pr/{{ M6.symbol }}} 360 -80 0 0 {name=M6 L={{ M6.l }} W={{ M6.w }} 
 C {sky130_fd_pr/{{ M7.symbol }}} 400 -460 0 1 {name=M7 L={{ M7.l }} W={{ M7.w }} nf={{ M7.nf }} mult=1 model={{ M7.model }} spiceprefix=X}
 C {sky130_fd_pr/{{ M8.symbol }}} 820 -460 0 0 {name=M8 L={{ M8.l }} W={{ M8.w }} nf={{ M8.nf }} mult=1 model={{ M8.model }} spiceprefix=X}
 C {sky130_fd_pr/{{ M9.symbol }}} 820 -80 0 0 {name=M9 L={{ M9.l }} W={{ M9.w }} nf={{ M9.nf }} mult=1 model={{ M9.model }} spiceprefix=X}
-C {sky130_fd_pr/{{ M10.symbol }}} 1260 -820 0 0 {name=M10 L={{ M10.l }} W={{ M10.w }} nf={{ M10.nf }} mult=1 model={{ M10.model }} spiceprefix=X}
-C {sky130_fd_pr/{{ M11.symbol }}} 1540 -820 0 1 {name=M11 L={{ M11.l }} W={{ M11.w }} nf={{ M11.nf }} mult=1 model={{ M11.model }} spiceprefix=X}
+C {sky130_fd_pr/{{ M10a.symbol }}} 1260 -820 0 0 {name=M10a L={{ M10a.l }} W={{ M10a.w }} nf={{ M10a.nf }} mult=1 model={{ M10a.model }} spiceprefix=X}
+C {sky130_fd_pr/{{ M11a.symbol }}} 1540 -820 0 1 {name=M11a L={{ M11a.l }} W={{ M11a.w }} nf={{ M11a.nf }} mult=1 model={{ M11a.model }} spiceprefix=X}
 C {sky130_fd_pr/{{ M12.symbol }}} 1300 -960 0 1 {name=M12 L={{ M12.l }} W={{ M12.w }} nf={{ M12.nf }} mult=1 model={{ M12.model }} spiceprefix=X}
 C {sky130_fd_pr/{{ M13.symbol }}} 1580 -880 0 0 {name=M13 L={{ M13.l }} W={{ M13.w }} nf={{ M13.nf }} mult=1 model={{ M13.model }} spiceprefix=X}
 C {sky130_fd_pr/{{ M14.symbol }}} 1500 -960 0 0 {name=M14 L={{ M14.l }} W={{ M14.w }} nf={{ M14.nf }} mult=1 model={{ M14.model }} spiceprefix=X}
@@ -114,6 +114,26 @@ C {sky130_fd_pr/{{ M15.symbol }}} 1280 -660 0 1 {name=M15 L={{ M15.l }} W={{ M15
 C {sky130_fd_pr/{{ M16.symbol }}} 1380 -660 0 0 {name=M16 L={{ M16.l }} W={{ M16.w }} nf={{ M16.nf }} mult=1 model={{ M16.model }} spiceprefix=X}
 C {sky130_fd_pr/{{ R17.symbol }}} 500 -260 0 0 {name=R17 L={{ R17.l }} model={{ R17.model }} spiceprefix=X mult=1}
 C {sky130_fd_pr/{{ M18.symbol }}} 620 -460 0 0 {name=M18 L={{ M18.l }} W={{ M18.w }} nf={{ M18.nf }} mult=1 model={{ M18.model }} spiceprefix=X}
+C {sky130_fd_pr/{{ M10b.symbol }}} 1900 -820 0 0 {name=M10b L={{ M10b.l }} W={{ M10b.w }} nf={{ M10b.nf }} mult=1 model={{ M10b.model }} spiceprefix=X}
+C {lab_pin.sym} 1920 -850 0 1 {name=l60 lab=in}
+C {lab_pin.sym} 1880 -820 0 0 {name=l61 lab=vref}
+C {lab_pin.sym} 1920 -790 0 1 {name=l62 lab=ks}
+C {lab_pin.sym} 1920 -820 0 1 {name=l63 lab=vss}
+C {sky130_fd_pr/{{ M11b.symbol }}} 2060 -820 0 0 {name=M11b L={{ M11b.l }} W={{ M11b.w }} nf={{ M11b.nf }} mult=1 model={{ M11b.model }} spiceprefix=X}
+C {lab_pin.sym} 2080 -850 0 1 {name=l64 lab=kg}
+C {lab_pin.sym} 2040 -820 0 0 {name=l65 lab=out}
+C {lab_pin.sym} 2080 -790 0 1 {name=l66 lab=ks}
+C {lab_pin.sym} 2080 -820 0 1 {name=l67 lab=vss}
+C {sky130_fd_pr/{{ MD1.symbol }}} 2220 -820 0 0 {name=MD1 L={{ MD1.l }} W={{ MD1.w }} nf={{ MD1.nf }} mult=1 model={{ MD1.model }} spiceprefix=X}
+C {lab_pin.sym} 2240 -850 0 1 {name=l68 lab=vss}
+C {lab_pin.sym} 2200 -820 0 0 {name=l69 lab=vss}
+C {lab_pin.sym} 2240 -790 0 1 {name=l70 lab=vss}
+C {lab_pin.sym} 2240 -820 0 1 {name=l71 lab=vss}
+C {sky130_fd_pr/{{ MD2.symbol }}} 2380 -820 0 0 {name=MD2 L={{ MD2.l }} W={{ MD2.w }} nf={{ MD2.nf }} mult=1 model={{ MD2.model }} spiceprefix=X}
+C {lab_pin.sym} 2400 -850 0 1 {name=l72 lab=vss}
+C {lab_pin.sym} 2360 -820 0 0 {name=l73 lab=vss}
+C {lab_pin.sym} 2400 -790 0 1 {name=l74 lab=vss}
+C {lab_pin.sym} 2400 -820 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 240 -50 0 0 {name=l1 lab=vss}
 C {lab_pin.sym} 380 -50 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} 210 -80 0 0 {name=l3 lab=vss}

@@ -105,8 +105,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 360 -80 0 0 {name=M6 L=8 W=2 nf=2 mult=1 model=nf
 C {sky130_fd_pr/pfet_01v8.sym} 400 -460 0 1 {name=M7 L=3 W=1.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 820 -460 0 0 {name=M8 L=6 W=1.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 820 -80 0 0 {name=M9 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 -820 0 0 {name=M10 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1540 -820 0 1 {name=M11 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -820 0 0 {name=M10a L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 -820 0 1 {name=M11a L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -960 0 1 {name=M12 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1580 -880 0 0 {name=M13 L=5 W=30 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -960 0 0 {name=M14 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -114,6 +114,26 @@ C {sky130_fd_pr/nfet_01v8.sym} 1280 -660 0 1 {name=M15 L=4 W=5 nf=1 mult=1 model
 C {sky130_fd_pr/nfet_01v8.sym} 1380 -660 0 0 {name=M16 L=4 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 -260 0 0 {name=R17 L=50 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 620 -460 0 0 {name=M18 L=15 W=15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -820 0 0 {name=M10b L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 -850 0 1 {name=l60 lab=in}
+C {lab_pin.sym} 1880 -820 0 0 {name=l61 lab=vref}
+C {lab_pin.sym} 1920 -790 0 1 {name=l62 lab=ks}
+C {lab_pin.sym} 1920 -820 0 1 {name=l63 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2060 -820 0 0 {name=M11b L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2080 -850 0 1 {name=l64 lab=kg}
+C {lab_pin.sym} 2040 -820 0 0 {name=l65 lab=out}
+C {lab_pin.sym} 2080 -790 0 1 {name=l66 lab=ks}
+C {lab_pin.sym} 2080 -820 0 1 {name=l67 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2220 -820 0 0 {name=MD1 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2240 -850 0 1 {name=l68 lab=vss}
+C {lab_pin.sym} 2200 -820 0 0 {name=l69 lab=vss}
+C {lab_pin.sym} 2240 -790 0 1 {name=l70 lab=vss}
+C {lab_pin.sym} 2240 -820 0 1 {name=l71 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 -820 0 0 {name=MD2 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2400 -850 0 1 {name=l72 lab=vss}
+C {lab_pin.sym} 2360 -820 0 0 {name=l73 lab=vss}
+C {lab_pin.sym} 2400 -790 0 1 {name=l74 lab=vss}
+C {lab_pin.sym} 2400 -820 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 240 -50 0 0 {name=l1 lab=vss}
 C {lab_pin.sym} 380 -50 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} 210 -80 0 0 {name=l3 lab=vss}

@@ -15,6 +15,10 @@ namespace eval layout {
     dict set ruleset guard_clearance   0.6
     dict set ruleset guard_contact_end 0.3
     dict set ruleset plate_contact     0.2
+    dict set ruleset diffusion_space   0.27
+    dict set ruleset shield_pitch      0.71
+    dict set ruleset shield_break      0.28
+    dict set ruleset cover_overhang    0.1
 
     # device wiring
     dict set ruleset column_half       0.115
@@ -36,6 +40,7 @@ namespace eval layout {
     dict set ruleset riser_half        0.2
     dict set ruleset riser_pitch       1.0
     dict set ruleset riser_offset      0.6
+    dict set ruleset metal3_space      0.3
     dict set ruleset metal4_space      0.3
     dict set ruleset label_half        0.02
 
@@ -125,6 +130,71 @@ proc layout::wire_m1 {xs y} {
     rules pad_half column_half
     paint_box m1 [expr {[tcl::mathfunc::min {*}$xs] - $pad_half}] [expr {$y - $column_half}] \
         [expr {[tcl::mathfunc::max {*}$xs] + $pad_half}] [expr {$y + $column_half}]
+}
+
+# SHIELDS
+# A metal1 wire at height y from x1 to x2 runs between two lines in metal1 at shield_pitch and
+# under a cover in metal2 that overhangs it a little on either side. The upper line, the lower line
+# and the cover each break around the x of every wire that crosses them, and every piece of a line
+# is stitched to each piece of the cover it meets by a via and a short metal2 bridge, so that one
+# tie to the net holds the whole shield. The cover is kept narrow, because each fF it adds to the
+# wire counts.
+proc layout::shield_m1 {x1 x2 y upper lower cover} {
+    rules shield_pitch shield_break cover_overhang column_half pad_half stub_half
+    set least [expr {4 * $pad_half}]
+    set cover_half [expr {$column_half + $cover_overhang}]
+    set cover_pieces [pieces $x1 $x2 $cover $shield_break $least]
+    foreach {line_y crossings} [list [expr {$y + $shield_pitch}] $upper \
+            [expr {$y - $shield_pitch}] $lower] {
+        set cover_y [expr {$line_y > $y ? $y + $cover_half : $y - $cover_half}]
+        foreach line [pieces $x1 $x2 $crossings $shield_break $least] {
+            lassign $line left right
+            paint_box m1 $left [expr {$line_y - $column_half}] $right \
+                [expr {$line_y + $column_half}]
+            foreach piece $cover_pieces {
+                set low [expr {max($left, [lindex $piece 0])}]
+                set high [expr {min($right, [lindex $piece 1])}]
+                if {$high - $low < 2 * $pad_half} continue
+                set x [expr {($low + $high) / 2}]
+                cut_at via1 $x $line_y
+                paint_box m2 [expr {$x - $stub_half}] $cover_y [expr {$x + $stub_half}] $line_y
+            }
+        }
+    }
+    foreach piece $cover_pieces {
+        lassign $piece left right
+        paint_box m2 $left [expr {$y - $cover_half}] $right [expr {$y + $cover_half}]
+    }
+}
+
+# A metal4 riser that leaves a stack at (x, y) gets a strip of metal4 on each side up to height
+# top, each tied to the metal2 below it by a stack of its own. The strips stand far enough out
+# that their metal3 keeps clear of the riser's.
+proc layout::flank_riser {x y top} {
+    rules riser_half stack_half metal3_space
+    set offset [expr {2 * $stack_half + $metal3_space}]
+    foreach side {-1 1} {
+        set strip_x [expr {$x + $side * $offset}]
+        stack_at $strip_x $y
+        paint_box m4 [expr {$strip_x - $riser_half}] [expr {$y - $riser_half}] \
+            [expr {$strip_x + $riser_half}] $top
+    }
+}
+
+# Pieces of the run from x1 to x2 left between breaks of half width half around each x, without
+# the pieces shorter than least.
+proc layout::pieces {x1 x2 xs half least} {
+    set pieces {}
+    set start $x1
+    foreach x [lsort -integer $xs] {
+        if {$x + $half <= $start || $x - $half >= $x2} continue
+        lappend pieces [list $start [expr {$x - $half}]]
+        set start [expr {$x + $half}]
+    }
+    lappend pieces [list $start $x2]
+    return [lmap piece $pieces {
+        if {[lindex $piece 1] - [lindex $piece 0] >= $least} {set piece} else continue
+    }]
 }
 
 # MEASUREMENT
@@ -242,41 +312,85 @@ proc layout::mim_cell {w l} {
 }
 
 # A poly resistor is generated straight in its own n-well ring, which ties its body, and is placed
-# turned by 90 degrees, so that it lies along a row. The shape is given turned.
-proc layout::res_cell {model w l} {
+# turned by 90 degrees, so that it lies along a row. A resistor folded into segments is generated
+# as that many resistors of an equal share of the length side by side in the one ring, to be joined
+# end to end in series. The shape is given turned, with the two terminal ends and the pairs of ends
+# to join.
+proc layout::res_cell {model w l {segments 1}} {
     variable cells
-    set key "$model $w $l"
+    set key "$model $w $l $segments"
     if {![dict exists $cells $key]} {
-        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l guard 1 n_guard 1]
+        set share [format %.3f [expr {$l / double($segments)}]]
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $share nx $segments \
+            guard 1 n_guard 1]
         load $cell
         select top cell
         set bbox [box values]
         set ring [property FIXED_BBOX]
-        lassign $bbox x1 y1 x2 y2
-        set ends {}
-        foreach half [list [list $x1 0 $x2 $y2] [list $x1 $y1 $x2 0]] {
-            box values {*}$half
-            select clear
-            select area m1
-            lassign [select bbox] mx1 my1 mx2 my2
-            lappend ends [list [expr {($mx1 + $mx2) / 2}] [expr {($my1 + $my2) / 2}]]
+        set ends [res_ends $bbox $segments]
+        set terminals [list [dict get $ends top 0]]
+        set links {}
+        for {set index 1} {$index < $segments} {incr index} {
+            set side [expr {$index % 2 ? "bottom" : "top"}]
+            lappend links [list [dict get $ends $side [expr {$index - 1}]] \
+                [dict get $ends $side $index]]
         }
-        select clear
+        lappend terminals [dict get $ends [expr {$segments % 2 ? "bottom" : "top"}] \
+            [expr {$segments - 1}]]
         set turned [dict create cell $cell]
         foreach item {bbox ring} box [list $bbox $ring] {
             lassign $box bx1 by1 bx2 by2
             dict set turned $item [list $by1 [expr {-$bx2}] $by2 [expr {-$bx1}]]
         }
-        dict set turned ends [lmap end $ends {list [lindex $end 1] [expr {-[lindex $end 0]}]}]
+        dict set turned ends [lmap end $terminals {turn $end}]
+        dict set turned links [lmap link $links {lmap end $link {turn $end}}]
         dict set cells $key [list $cell $turned]
     }
     return [dict get $cells $key]
 }
 
+proc layout::turn {point} {
+    return [list [lindex $point 1] [expr {-[lindex $point 0]}]]
+}
+
+# The metal1 pads at the ends of the segments, found half by half and, across the span of a half's
+# pads, strip by strip, because the segments stand at one pitch.
+proc layout::res_ends {bbox segments} {
+    lassign $bbox x1 y1 x2 y2
+    set ends {}
+    foreach side {top bottom} low [list 0 $y1] high [list $y2 0] {
+        box values $x1 $low $x2 $high
+        select clear
+        select area m1
+        lassign [select bbox] mx1 my1 mx2 my2
+        set strip [expr {($mx2 - $mx1) / double($segments)}]
+        for {set index 0} {$index < $segments} {incr index} {
+            box values [expr {int($mx1 + $index * $strip)}] $low \
+                [expr {int(ceil($mx1 + ($index + 1) * $strip))}] $high
+            select clear
+            select area m1
+            lassign [select bbox] ax1 ay1 ax2 ay2
+            dict set ends $side $index [list [expr {($ax1 + $ax2) / 2}] [expr {($ay1 + $ay2) / 2}]]
+        }
+    }
+    select clear
+    return $ends
+}
+
+# A resistor is folded into segments by the block before its cell is generated.
+proc layout::fold {name segments} {
+    variable devices
+    dict set devices $name segments $segments
+}
+
 proc layout::device_cell {device {gate_side top} {bare 0} {nf ""} {guard 1}} {
     switch [dict get $device type] {
         mim {return [mim_cell [dict get $device w] [dict get $device l]]}
-        res {return [res_cell [dict get $device model] [dict get $device w] [dict get $device l]]}
+        res {
+            set segments [expr {[dict exists $device segments] ? [dict get $device segments] : 1}]
+            return [res_cell [dict get $device model] [dict get $device w] [dict get $device l] \
+                $segments]
+        }
     }
     if {$nf eq ""} {set nf [dict get $device nf]}
     return [mos_cell [dict get $device type] [dict get $device model] [dict get $device finger_w] \
@@ -369,15 +483,16 @@ proc layout::strap_side {frame} {
 }
 
 # TAPS AND RINGS
-# A bare column is tied to the ring in local interconnect.
-proc layout::tie_to_ring {frame column} {
+# A bare column is tied to the ring in local interconnect, to the frame's own ring or to a ring
+# side at height ring_y.
+proc layout::tie_to_ring {frame column {ring_y ""}} {
     rules column_half li_half
     lassign $column x low high
     if {[strap_side $frame] eq "bottom"} {
-        set ring_y [ring_edge $frame bottom]
+        if {$ring_y eq ""} {set ring_y [ring_edge $frame bottom]}
         set end $low
     } else {
-        set ring_y [ring_edge $frame top]
+        if {$ring_y eq ""} {set ring_y [ring_edge $frame top]}
         set end $high
     }
     if {[dict get $frame bare]} {
@@ -389,9 +504,9 @@ proc layout::tie_to_ring {frame column} {
 }
 
 # A closed p+ substrate ring in local interconnect on the centre line of the box, tied to NET by
-# one cut and via at the middle of its bottom side, which is returned as a metal2 pin. Contacts
-# stop short of the corners, as in the kit's own guard rings.
-proc layout::guard_ring {net x1 y1 x2 y2} {
+# one cut and via on its bottom side, at the middle or at tap_x, which is returned as a metal2 pin.
+# Contacts stop short of the corners, as in the kit's own guard rings.
+proc layout::guard_ring {net x1 y1 x2 y2 {tap_x ""}} {
     rules li_half guard_contact_end
     foreach {ax ay bx by} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
         paint_box li [expr {$ax - $li_half}] [expr {$ay - $li_half}] [expr {$bx + $li_half}] [expr {$by + $li_half}]
@@ -404,7 +519,7 @@ proc layout::guard_ring {net x1 y1 x2 y2} {
                 [expr {$bx - $guard_contact_end}] [expr {$by + $li_half}]
         }
     }
-    set x [expr {($x1 + $x2) / 2}]
+    set x [expr {$tap_x eq "" ? ($x1 + $x2) / 2 : $tap_x}]
     body_tap $x $y1
     return [list $net $x $y1 m2]
 }
@@ -495,14 +610,36 @@ proc layout::gate_bar {frame} {
 
 proc layout::gate_via {frame {side right}} {
     rules pad_half
-    if {$side eq "right"} {
-        set x [expr {[dict get $frame gate_right] - $pad_half}]
-    } else {
-        set x [expr {[dict get $frame gate_left] + $pad_half}]
+    set left [dict get $frame gate_left]
+    set right [dict get $frame gate_right]
+    switch $side {
+        right {set x [expr {$right - $pad_half}]}
+        left {set x [expr {$left + $pad_half}]}
+        centre {set x [expr {($left + $right) / 2}]}
     }
     set y [dict get $frame gate_y]
     cut_at via1 $x $y
     return [list $x $y]
+}
+
+# One metal1 bar across the gate rows of frames that stand side by side in a row. Returns the
+# middle of the bar.
+proc layout::gate_bars {frames} {
+    rules column_half
+    set first [lindex $frames 0]
+    set last [lindex $frames end]
+    set y [dict get $first gate_y]
+    set left [dict get $first gate_left]
+    set right [dict get $last gate_right]
+    paint_box m1 $left [expr {$y - $column_half}] $right [expr {$y + $column_half}]
+    return [list [expr {($left + $right) / 2}] $y]
+}
+
+# A gate row tied in local interconnect from the middle of its contacts to height y.
+proc layout::gate_tie {frame y} {
+    rules li_half
+    set x [expr {([dict get $frame gate_left] + [dict get $frame gate_right]) / 2}]
+    paint_box li [expr {$x - $li_half}] [dict get $frame gate_y] [expr {$x + $li_half}] $y
 }
 
 # gate bar carried out past the ring
@@ -585,14 +722,22 @@ proc layout::mos_pins {device shape ox oy} {
     return $pins
 }
 
-# A resistor's ends take a via where they are, and its body is taken from the top left of the ring.
+# A resistor's ends take a via where they are, the ends of its segments are joined in metal1, and
+# its body is taken from the top left of the ring.
 proc layout::res_pins {device shape ox oy} {
-    rules body_inset
+    rules body_inset column_half
     set pins {}
     foreach end [dict get $shape ends] net [list [dict get $device r0] [dict get $device r1]] {
         lassign $end x y
         cut_at via1 [expr {$ox + $x}] [expr {$oy + $y}]
         lappend pins [list $net [expr {$ox + $x}] [expr {$oy + $y}] m2]
+    }
+    foreach link [dict get $shape links] {
+        lassign $link first second
+        lassign $first x y1
+        set y2 [lindex $second 1]
+        paint_box m1 [expr {$ox + $x - $column_half}] [expr {$oy + $y1}] \
+            [expr {$ox + $x + $column_half}] [expr {$oy + $y2}]
     }
     lassign [dict get $shape ring] x1 y1 x2 y2
     set body_x [expr {$ox + $x1 + $body_inset}]
@@ -637,9 +782,9 @@ proc layout::row_height {row} {
     return $height
 }
 
-proc layout::place_row {row row_top where} {
+proc layout::place_row {row row_top where {left ""}} {
     rules row_margin device_gap
-    set x $row_margin
+    set x [expr {$left eq "" ? $row_margin : $left}]
     set pins {}
     foreach slot $row {
         set name [slot_name $slot]
@@ -664,22 +809,44 @@ proc layout::place_row {row row_top where} {
 }
 
 # Rows above a core stand from the bottom up, each over the channel of the pins below it, and the
-# last one gets a channel of its own. Returns the tracks of each channel.
-proc layout::rows_above {rows pins bottom order} {
+# last one gets a channel of its own. A tall device named as beside stands at the left end of the
+# rows from the bottom of the first, the rows start right of it, and its pins join the last
+# channel. Returns the tracks of each channel.
+proc layout::rows_above {rows pins bottom order {beside ""}} {
     rules channel_margin row_margin
     lassign [build_channel $pins [expr {$bottom + $channel_margin}] $order] tracks channel_top
     set channels [list $tracks]
     set row_bottom [expr {$channel_top + $row_margin}]
+    set left ""
+    set beside_pins {}
+    if {$beside ne ""} {
+        lassign [place_beside $beside $row_margin $row_bottom] beside_pins left
+    }
     set index 1
     foreach row $rows {
         set row_top [expr {$row_bottom + [row_height $row]}]
-        lassign [place_row $row $row_top "row $index above"] pins
+        lassign [place_row $row $row_top "row $index above" $left] pins
+        if {$index == [llength $rows]} {lappend pins {*}$beside_pins}
         lassign [build_channel $pins [expr {$row_top + $channel_margin}] $order] tracks channel_top
         lappend channels $tracks
         set row_bottom [expr {$channel_top + $row_margin}]
         incr index
     }
     return $channels
+}
+
+# A MOS device with the bottom left of its footprint at (x, y). Returns its pins and the x where the
+# next device may start.
+proc layout::place_beside {name x y} {
+    rules device_gap
+    set device [device $name]
+    lassign [device_cell $device] cell shape
+    lassign [footprint $device $shape] bx1 by1 bx2 by2
+    set ox [expr {$x - $bx1}]
+    set oy [expr {$y - $by1}]
+    place_cell $name $cell $ox $oy
+    report_place $name "beside the rows above" $x $y
+    return [list [mos_pins $device $shape $ox $oy] [expr {$x + $bx2 - $bx1 + $device_gap}]]
 }
 
 # Rows below a core stand from the top down, each under its channel. The channel under the core
@@ -883,15 +1050,26 @@ proc layout::tracks {channels riser_x label_at} {
     return $label_at
 }
 
+proc layout::port_nets {} {
+    variable ports
+    return $ports
+}
+
 # LABELS
-# Ports are made in the netlist's order.
+# A label stands at a point, as {x y layer}, or covers a box, as {x1 y1 x2 y2 layer}, which makes
+# the whole box the port in the abstract. Ports are made in the netlist's order.
 proc layout::labels {label_at} {
     variable ports
     rules label_half
     dict for {net place} $label_at {
-        lassign $place lx ly layer
-        box values [expr {$lx - $label_half}] [expr {$ly - $label_half}] \
-            [expr {$lx + $label_half}] [expr {$ly + $label_half}]
+        if {[llength $place] == 5} {
+            lassign $place x1 y1 x2 y2 layer
+            box values $x1 $y1 $x2 $y2
+        } else {
+            lassign $place lx ly layer
+            box values [expr {$lx - $label_half}] [expr {$ly - $label_half}] \
+                [expr {$lx + $label_half}] [expr {$ly + $label_half}]
+        }
         label $net c $layer
     }
     foreach net $ports {

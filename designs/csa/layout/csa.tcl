@@ -5,22 +5,26 @@ namespace eval csa {
     # PLACEMENT
     # M1, M2, M3, M4, Cf, the pair M10 and M11, M12 and the tail M15 and M16 form the core, which is
     # placed by the procedures under CORE. The other devices stand in rows below and above the
-    # core, listed from the core outwards, so that the filter capacitors M13 and M18 take the
-    # outermost rows. A "room" slot is left empty with the width of the device named after it.
-    variable core_devices {M1 M2 M3 M4 Cf M10 M11 M12 M15 M16}
+    # core, listed from the core outwards. The filter capacitor M18 stands at the left end of the
+    # rows above, and R17 is folded into five segments, so that both fit beside each other.
+    variable core_devices {M1 M2 M3 M4 Cf M12 M15 M16}
     variable rows_below {
-        {M14}
-        {M13}
+        {M14 M13}
     }
     variable rows_above {
-        {M8 M9 M7 M6 M5}
-        {R17}
-        {M18}
+        {M6 M5 M9}
+        {R17 M8 M7}
     }
+    variable beside_above M18
+    variable folded {R17 5}
 
-    # The pair keeps a slot for a dummy at each end and two slots for the second halves of an ABBA
-    # split.
-    variable pair_slots {room:M10 M10 M11 room:M11 room:M11 room:M11}
+    # The supplies run as metal4 straps from the bottom edge to the top edge. The other ports end on
+    # the right edge.
+    variable supplies {vdd vss}
+
+    # The pair's row from left to right, a dummy at each end and the halves of M10 (A) and M11 (B)
+    # as A B B A between them
+    variable pair_row {MD1 M10a M11a M11b M10b MD2}
 
     # Tracks in each channel from the bottom up, and the order in which risers are given a place.
     # Nets that are not listed follow in the order found.
@@ -39,14 +43,20 @@ proc csa::cells {} {
     variable core_devices
     variable rows_below
     variable rows_above
-    variable pair_slots
-    set placed [concat $core_devices [concat {*}$rows_below] [concat {*}$rows_above]]
-    layout::check_places $placed $pair_slots
+    variable beside_above
+    variable pair_row
+    variable folded
+    set placed [concat $core_devices $pair_row [concat {*}$rows_below] [concat {*}$rows_above] \
+        $beside_above]
+    layout::check_places $placed {}
+    layout::fold {*}$folded
 
-    foreach name [concat [concat {*}$rows_below] [concat {*}$rows_above] M10 M11 Cf] {
+    foreach name [concat [concat {*}$rows_below] [concat {*}$rows_above] $beside_above Cf] {
         layout::device_cell [layout::device $name]
     }
-    layout::device_cell [layout::device M1] top 1 "" 0
+    foreach name [concat M1 $pair_row] {
+        layout::device_cell [layout::device $name] top 1 "" 0
+    }
     foreach name {M3 M4} {
         layout::device_cell [layout::device $name] top 1
     }
@@ -63,6 +73,7 @@ proc csa::cells {} {
 proc csa::floorplan {} {
     variable rows_above
     variable rows_below
+    variable beside_above
     variable track_order
     variable riser_order
     set core_pins [build_core]
@@ -71,11 +82,57 @@ proc csa::floorplan {} {
 
     set up [dict get $core_pins up]
     set down [dict get $core_pins down]
-    set channels [layout::rows_above $rows_above $up $core_y2 $track_order]
+    set channels [layout::rows_above $rows_above $up $core_y2 $track_order $beside_above]
     lappend channels {*}[layout::rows_below $rows_below $down $core_y1 $track_order]
 
     set riser_x [layout::risers $channels $riser_order]
-    return [layout::tracks $channels $riser_x [dict get $core_pins labels]]
+    set labels [layout::tracks $channels $riser_x [dict get $core_pins labels]]
+    return [edge_pins $channels $riser_x $labels]
+}
+
+# EDGE PINS
+# Every port is labelled where its metal meets the cell's edge. The input wire with its shield and
+# the output bus are carried on to the right edge, and so is the track of each bias port that
+# reaches furthest right. The supplies' risers are carried to the bottom and top edges.
+proc csa::edge_pins {channels riser_x labels} {
+    variable core
+    variable supplies
+    layout::rules column_half pad_half track_half riser_half label_half shield_pitch
+    lassign [layout::top_box] x1 y1 x2 y2
+    set edge [expr {$x2 - $label_half}]
+    set in_end [tcl::mathfunc::max {*}$core(in_xs)]
+    layout::paint_box m1 $in_end [expr {$core(in_y) - $column_half}] $x2 \
+        [expr {$core(in_y) + $column_half}]
+    layout::shield_m1 [expr {$in_end + $shield_pitch}] $x2 $core(in_y) {} {} [list $core(ks_x)]
+    layout::paint_box m2 [tcl::mathfunc::max {*}$core(out_xs)] [expr {$core(out_y) - $pad_half}] \
+        $x2 [expr {$core(out_y) + $pad_half}]
+    dict set labels $core(in) [list $edge $core(in_y) m1]
+    dict set labels $core(out) [list $edge $core(out_y) m2]
+
+    # bias ports
+    foreach net [lsort [layout::port_nets]] {
+        if {$net in [concat $supplies $core(in) $core(out)]} continue
+        set ends {}
+        foreach tracks $channels {
+            if {[dict exists $tracks $net]} {
+                set track [dict get $tracks $net]
+                dict set ends [tcl::mathfunc::max {*}[lrange $track 1 end]] [lindex $track 0]
+            }
+        }
+        set right [tcl::mathfunc::max {*}[dict keys $ends]]
+        set y [dict get $ends $right]
+        layout::paint_box m3 $right [expr {$y - $track_half}] $x2 [expr {$y + $track_half}]
+        dict set labels $net [list $edge $y m3]
+    }
+
+    # supplies
+    foreach net $supplies {
+        set x [dict get $riser_x $net]
+        set strap [list [expr {$x - $riser_half}] $y1 [expr {$x + $riser_half}] $y2]
+        layout::paint_box m4 {*}$strap
+        dict set labels $net [concat $strap m4]
+    }
+    return $labels
 }
 
 # CORE
@@ -84,12 +141,12 @@ proc csa::floorplan {} {
 # over the substrate and not over a well on vdd. LVS merges the parallel halves. The input runs in
 # one metal1 wire at the height of M1's gate row and the output in one metal2 bus at the top of
 # Cf, with Cf and the pair standing between them, M12 under the wire and M4 over the bus. The tail
-# M16 hangs under the pair, which keeps ks a short metal1 wire.
+# M16 hangs under the pair, and ks reaches it in one metal2 wire.
 proc csa::build_core {} {
     variable core
     array unset core
     check_core
-    array set core {up {} down {} spine_xs {} ks_xs {}}
+    array set core {up {} down {} spine_xs {} pair_in_xs {}}
 
     place_m2_halves
     place_m3
@@ -100,6 +157,7 @@ proc csa::build_core {} {
 
     place_cf
     place_pair
+    wire_pair
     place_tail
     place_m12
     place_m4
@@ -109,6 +167,7 @@ proc csa::build_core {} {
     # The input stays in metal1 and the output in metal2, because Magic couples wires of one layer
     # across up to 8 um.
     layout::wire_m1 $core(in_xs) $core(in_y)
+    shield_input
 
     lassign $core(out_xs) out_first out_second
     set in_label [list [expr {($core(in_x) + [lindex $core(in_xs) 1]) / 2}] $core(in_y) m1]
@@ -120,10 +179,13 @@ proc csa::build_core {} {
 # CONNECTIVITY
 proc csa::check_core {} {
     variable core_devices
+    variable pair_row
     variable core
     foreach name $core_devices {
         set $name [layout::device $name]
     }
+    set M10 [layout::device [lindex $pair_row 1]]
+    set M11 [layout::device [lindex $pair_row 2]]
     set fold [dict get $M2 d]
     set in [dict get $M1 g]
     set out [dict get $M3 d]
@@ -141,15 +203,48 @@ proc csa::check_core {} {
             && [dict get $M15 s] eq [dict get $M15 b] && [dict get $M16 s] eq [dict get $M16 b]}] \
         "a source of M1, M2, M4, M12, M15 or M16 is not on its body" \
         [expr {[dict get $M11 s] eq $ks && [dict get $M16 d] eq $ks
-            && [lsearch [layout::strap_nets $M10] $ks] == [lsearch [layout::strap_nets $M11] $ks]}] \
-        "M10, M11 and M16 do not share the tail node at one strap height" \
+            && [dict get $M16 b] eq [dict get $M10 b]}] \
+        "M10, M11 and M16 do not share the tail node and the body" \
         [expr {[dict get $M15 d] eq [dict get $M15 g] && [dict get $M16 g] eq [dict get $M15 g]}] \
         "M15 is not the diode on M16's gate" \
         [expr {[dict get $M2 nf] >= 2}] \
         "M2 has fewer than two fingers to split"] {
         if {!$check} {error "core: $message"}
     }
-    array set core [list fold $fold in $in out $out ks $ks]
+    check_pair
+    array set core [list fold $fold in $in out $out ks $ks kg [dict get $M11 d] \
+        vref [dict get $M10 g] body [dict get $M10 b]]
+}
+
+# Every cell of the row is one finger drawn alike, the halves of each device share their nets, and
+# a dummy has every terminal on the pair's body.
+proc csa::check_pair {} {
+    variable pair_row
+    lassign $pair_row first_dummy first_a first_b second_b second_a last_dummy
+    set model [layout::device $first_a]
+    foreach name $pair_row {
+        set device [layout::device $name]
+        foreach key {type model w l nf} {
+            if {[dict get $device $key] ne [dict get $model $key] || [dict get $device nf] != 1} {
+                error "core: $name is not one finger drawn like $first_a"
+            }
+        }
+    }
+    foreach {first second} [list $first_a $second_a $first_b $second_b] {
+        foreach terminal {d g s b} {
+            if {[dict get [layout::device $first] $terminal] ne
+                    [dict get [layout::device $second] $terminal]} {
+                error "core: the halves $first and $second are not on the same nets"
+            }
+        }
+    }
+    foreach name [list $first_dummy $last_dummy] {
+        foreach terminal {d g s b} {
+            if {[dict get [layout::device $name] $terminal] ne [dict get $model b]} {
+                error "core: the dummy $name is not on [dict get $model b] at every terminal"
+            }
+        }
+    }
 }
 
 # M2 HALVES
@@ -319,102 +414,146 @@ proc csa::place_cf {} {
 }
 
 # PAIR
-# The pair stands on the input wire. Its bodies are joined by a metal1 rail along the top of the
-# rings, which later dummies can share.
+# The pair stands on the input wire in one row, every cell the same bare finger without a ring, at
+# one pitch, inside a guard ring of its own whose bottom side runs along the wire. From the wire
+# up come the ring's side, the kg strap and the row's lower contacts. The dummies are tied to the
+# ring in local interconnect.
 proc csa::place_pair {} {
     variable core
-    variable pair_slots
-    layout::rules device_gap strap_drop strap_pitch body_inset
-    set in $core(in)
-    set ks $core(ks)
-    set x [expr {$core(cf_right) + $device_gap}]
-    set core(rail_left) $x
-    set pair {}
-    foreach slot $pair_slots {
-        set name [layout::slot_name $slot]
-        lassign [layout::device_cell [layout::device $name] top] cell shape
-        lassign [dict get $shape bbox] bx1 by1 bx2 by2
-        set ox [expr {$x - $bx1}]
-        set oy [expr {$core(in_y) + $strap_drop - [lindex [dict get $shape ring] 1]}]
-        if {![string match room:* $slot]} {
-            layout::place_cell $name $cell $ox $oy
-            layout::report_place $name core [expr {$ox + $bx1}] [expr {$oy + $by1}]
-            dict set pair $name [layout::mos_frame $shape $ox $oy]
-        }
-        set core(rail_right) [expr {$x + $bx2 - $bx1}]
-        set x [expr {$core(rail_right) + $device_gap}]
+    variable pair_row
+    layout::rules device_gap diffusion_space guard_clearance shield_pitch strap_pitch li_half
+    lassign [layout::device_cell [layout::device [lindex $pair_row 0]] top 1 "" 0] cell shape
+    lassign [dict get $shape bbox] bx1 by1 bx2 by2
+    set pitch [expr {$bx2 - $bx1 + $diffusion_space}]
+    set core(pair_ring_y) [expr {$core(in_y) + $shield_pitch}]
+    set core(kg_y) [expr {$core(pair_ring_y) + $strap_pitch}]
+    set core(contact_y) [expr {$core(kg_y) + $strap_pitch}]
+    set oy [expr {$core(contact_y) - [lindex [dict get $shape columns] 0 1] - $li_half}]
+    set left [expr {$core(cf_right) + $device_gap + $guard_clearance}]
+    set frames {}
+    set index 0
+    foreach name $pair_row {
+        set ox [expr {$left + $index * $pitch - $bx1}]
+        layout::place_cell $name $cell $ox $oy
+        layout::report_place $name core [expr {$ox + $bx1}] [expr {$oy + $by1}]
+        dict set frames $name [layout::mos_frame $shape $ox $oy]
+        incr index
     }
-    set core(pair) $pair
-    set ks_strap [lsearch [layout::strap_nets [layout::device M10]] $ks]
-    set core(ks_y) [expr {$core(in_y) - $ks_strap * $strap_pitch}]
+    set core(pair) $frames
+    set core(pair_left) [expr {$left - $guard_clearance}]
+    set core(pair_right) [expr {$ox + $bx2 + $guard_clearance}]
+    set top [expr {$oy + $by2 + $guard_clearance}]
 
-    foreach name {M10 M11} {
-        set frame [dict get $pair $name]
-        set device [layout::device $name]
-        lappend core(down) {*}[layout::mos_straps $device $frame [list $in $ks]]
-        lappend core(in_xs) {*}[layout::column_xs $device $frame $in]
-        lappend core(ks_xs) {*}[layout::column_xs $device $frame $ks]
-        layout::gate_bar $frame
-        lassign [layout::gate_via $frame] gate_x gate_y
-        if {[dict get $device g] eq $core(out)} {
-            if {[layout::ring_edge $frame top] + $strap_drop > $core(out_y)} {
-                error "core: $name reaches above the output bus"
-            }
-            layout::riser_m2 $gate_x $gate_y $core(out_y)
-            lappend core(out_xs) $gate_x
-        } else {
-            layout::stack_at $gate_x $gate_y
-            lappend core(up) [list [dict get $device g] $gate_x $gate_y m4]
+    # dummies
+    foreach name [list [lindex $pair_row 0] [lindex $pair_row end]] {
+        set frame [dict get $frames $name]
+        foreach column [dict get $frame columns] {
+            layout::tie_to_ring $frame $column $core(pair_ring_y)
         }
-        set core(rail_y) [layout::ring_edge $frame top]
-        layout::cut_at mcon [expr {[layout::ring_edge $frame left] + $body_inset}] $core(rail_y)
+        layout::gate_tie $frame $top
     }
+    set first [dict get $frames [lindex $pair_row 0]]
+    set tap_x [expr {([dict get $first gate_left] + [dict get $first gate_right]) / 2}]
+    layout::guard_ring $core(body) $core(pair_left) $core(pair_ring_y) $core(pair_right) $top $tap_x
+}
+
+# The M10 drains drop to the input wire and the M11 drains to the kg strap in metal1 below the
+# row. The sources are joined by the ks strap in metal2 across the top of the row, clear of every
+# other column. The gate rows of the two M11 halves stand side by side and are joined in metal1,
+# and taken up to the output bus in metal2 from their middle. Each M10 half takes its own gate up
+# to the channel in metal4, so that no vref wire crosses the output's.
+proc csa::wire_pair {} {
+    variable core
+    variable pair_row
+    layout::rules strap_pitch
+    set straps {}
+    foreach name [lrange $pair_row 1 end-1] {
+        set device [layout::device $name]
+        set frame [dict get $core(pair) $name]
+        foreach column [dict get $frame columns] net [layout::column_nets $device $frame] {
+            set x [lindex $column 0]
+            if {$net eq $core(in)} {
+                layout::drop_to $frame $column $core(in_y) 0
+                lappend core(in_xs) $x
+                lappend core(pair_in_xs) $x
+            } elseif {$net eq $core(ks)} {
+                set strap_y [layout::column_contact $frame $column top]
+                layout::cut_at via1 $x $strap_y
+                dict set straps sources $x [list $frame $column]
+            } else {
+                layout::drop_to $frame $column $core(kg_y) 0
+            }
+            dict lappend straps $net $x
+        }
+        if {[dict get $device g] eq $core(out)} {
+            dict lappend straps gates $frame
+            continue
+        }
+        layout::gate_bar $frame
+        lassign [layout::gate_via $frame centre] gate_x gate_y
+        layout::stack_at $gate_x $gate_y
+        lappend core(up) [list $core(vref) $gate_x $gate_y m4]
+    }
+    if {$gate_y + $strap_pitch > $core(out_y)} {
+        error "core: the pair reaches above the output bus"
+    }
+    lassign [layout::gate_bars [dict get $straps gates]] gate_x gate_y
+    layout::cut_at via1 $gate_x $gate_y
+    layout::riser_m2 $gate_x $gate_y $core(out_y)
+    lappend core(out_xs) $gate_x
+    layout::strap_m2 [dict get $straps $core(ks)] $strap_y
+    layout::wire_m1 [dict get $straps $core(kg)] $core(kg_y)
+    pair_exits $straps
+}
+
+# ks leaves downwards from the bottom of the last source column, which stands past the end of the
+# input wire, and kg from the first drain column, as far from ks as the row allows, because every
+# 0.1 fF between kg and ks costs some 0.15 dB of supply rejection.
+proc csa::pair_exits {straps} {
+    variable core
+    set core(ks_x) [tcl::mathfunc::max {*}[dict get $straps $core(ks)]]
+    lassign [dict get $straps sources $core(ks_x)] frame column
+    layout::cut_at via1 $core(ks_x) [layout::column_contact $frame $column bottom]
+
+    set core(kg_x) [tcl::mathfunc::min {*}[dict get $straps $core(kg)]]
+    layout::cut_at via1 $core(kg_x) $core(kg_y)
+    lappend core(down) [list $core(kg) $core(kg_x) $core(kg_y) m2]
 }
 
 # TAIL
-# M16 and M15 hang under M11 and the slots right of it, gate rows at the bottom. M16's drain
-# column stands under M11's source column, which makes ks one short metal1 wire, and its ring
-# stays right of M11's kg stub.
+# M16 and M15 hang under the input wire, gate rows at the bottom, M16 with its drain column under
+# the column where ks leaves the pair. Its ring is joined to the pair's ring in local interconnect
+# where the two rings overlap in x.
 proc csa::place_tail {} {
     variable core
-    layout::rules strap_drop device_gap pad_half
-    set ks $core(ks)
-    set M11 [layout::device M11]
-    set frame [dict get $core(pair) M11]
-    set source_x [lindex [layout::column_xs $M11 $frame $ks] end]
-    set left [layout::ring_edge $frame left]
-    set tail_top [expr {$core(ks_y) - $strap_drop}]
+    layout::rules device_gap shield_pitch strap_pitch li_half
+    set M16 [layout::device M16]
+    lassign [layout::device_cell $M16 bottom 1] cell shape
+    set frame [layout::mos_frame $shape 0 0]
+    set drain [lindex [layout::columns_of $frame [layout::column_nets $M16 $frame] $core(ks)] 0]
+    set ox [expr {$core(ks_x) - [lindex $drain 0]}]
+    set contact_y [expr {$core(in_y) - $shield_pitch - $strap_pitch}]
+    set oy [expr {$contact_y + $li_half - [lindex $drain 2]}]
     foreach name {M16 M15} gate_side {right left} body_side {left right} {
         set device [layout::device $name]
         lassign [layout::device_cell $device bottom 1] cell shape
         lassign [dict get $shape bbox] bx1 by1 bx2 by2
-        if {$name eq "M16"} {
-            set frame [layout::mos_frame $shape 0 0]
-            set drain_x [lindex [layout::column_xs $device $frame $ks] 0]
-            set ox [expr {max($left - [layout::ring_edge $frame left], $source_x - $drain_x)}]
-        } else {
-            set ox [expr {$left - $bx1}]
-        }
-        set oy [expr {$tail_top - [lindex [dict get $shape ring] 3]}]
+        if {$name eq "M15"} {set ox [expr {$right + $device_gap - $bx1}]}
         layout::place_cell $name $cell $ox $oy
         layout::report_place $name core [expr {$ox + $bx1}] [expr {$oy + $by1}]
         set frame [layout::mos_frame $shape $ox $oy]
         wire_tail $device $frame $gate_side $body_side
-        set left [expr {$ox + $bx2 + $device_gap}]
-        set tail_right [layout::ring_edge $frame right]
+        set right [expr {$ox + $bx2}]
+        if {$name eq "M16"} {
+            set x [expr {([layout::ring_edge $frame left] + $core(pair_right)) / 2}]
+            layout::paint_box li [expr {$x - $li_half}] [layout::ring_edge $frame top] \
+                [expr {$x + $li_half}] $core(pair_ring_y)
+        }
     }
-    layout::wire_m1 $core(ks_xs) $core(ks_y)
-
-    # The rail is taken down to the channel right of the tail.
-    set rail_y $core(rail_y)
-    set body_x [expr {max($core(rail_right) - $pad_half, $tail_right + $device_gap)}]
-    layout::paint_box m1 $core(rail_left) [expr {$rail_y - $pad_half}] \
-        [expr {$body_x + $pad_half}] [expr {$rail_y + $pad_half}]
-    layout::cut_at via1 $body_x $rail_y
-    lappend core(down) [list [dict get [layout::device M10] b] $body_x $rail_y m2]
 }
 
-# M15's drain is joined to its gate in metal2 along the gate row.
+# M16's drain rises to the ks strap in metal2, and M15's drain is joined to its gate in metal2 along
+# the gate row.
 proc csa::wire_tail {device frame gate_side body_side} {
     variable core
     layout::rules body_inset
@@ -424,8 +563,7 @@ proc csa::wire_tail {device frame gate_side body_side} {
     set diode_xs [list $gate_x]
     foreach column [dict get $frame columns] net [layout::column_nets $device $frame] {
         if {$net eq $core(ks)} {
-            layout::drop_to $frame $column $core(ks_y) 0
-            lappend core(ks_xs) [lindex $column 0]
+            layout::drop_m2_to $frame $column $core(contact_y)
         } elseif {$net eq $drain} {
             layout::rise_to $frame $column $gate_y
             lappend diode_xs [lindex $column 0]
@@ -447,6 +585,20 @@ proc csa::wire_tail {device frame gate_side body_side} {
     lappend core(down) [list [dict get $device b] $x $y m2]
 }
 
+# INPUT SHIELD
+# The shield runs from M1's edge to past the last column on the input wire. Its upper line breaks
+# for the pair's drains and lies on the pair's ring, which ties it to vss, its lower line breaks
+# for M12's drain, and its cover for Cf's stack and for ks and kg. The riser to Cf is flanked up to
+# the plate.
+proc csa::shield_input {} {
+    variable core
+    layout::rules shield_pitch plate_lift
+    set right [expr {[tcl::mathfunc::max {*}$core(in_xs)] + $shield_pitch}]
+    layout::shield_m1 $core(m1_right) $right $core(in_y) $core(pair_in_xs) $core(leak_xs) \
+        [list $core(plate_x) $core(ks_x) $core(kg_x)]
+    layout::flank_riser $core(plate_x) $core(in_y) [expr {$core(in_y) + $plate_lift}]
+}
+
 # M12
 # M12 hangs mirrored under the input wire, its drain strap being the wire, with its first drain
 # column under Cf's contact.
@@ -463,7 +615,8 @@ proc csa::place_m12 {} {
     layout::place_cell M12 $cell $ox $oy
     layout::report_place M12 core [expr {$ox + $bx1}] [expr {$oy + $by1}]
     set leak [layout::mos_frame $shape $ox $oy]
-    lappend core(in_xs) {*}[layout::carry_columns $M12 $leak $core(in) drop_to $core(in_y) 0]
+    set core(leak_xs) [layout::carry_columns $M12 $leak $core(in) drop_to $core(in_y) 0]
+    lappend core(in_xs) {*}$core(leak_xs)
     lappend core(down) [list [dict get $M12 g] {*}[layout::gate_via $leak] m2]
     lappend core(down) [layout::body_pin $M12 $leak bottom]
 }

@@ -28,7 +28,7 @@ so nothing has to be installed by hand.
 | `make size` | `cobsizer size csa`: sizes the CSA and writes designs/csa/sizing.json |
 | `make render` | `cobsizer render`: fills designs/csa/csa.sch and benches/csa/*.sp from the sizing |
 | `make opcheck` | `cobsizer opcheck`: holds every transistor's ID and gm at each corner against the sizing |
-| `make check-layout` | the layout check of M1's guard ring on build/gds/csa.gds |
+| `make check-layout` | the layout check of M1's guard ring, the pair's common centroid and the input's shield on build/gds/csa.gds |
 | `make tools` | the check of the machine that every other target starts with |
 
 `.ci/run` adds only Debian's packages that make needs and xschem's folder in HOME, makes the
@@ -54,39 +54,41 @@ signoff/pending, which is printed at the end of `make test`.
 
 ## Results
 
-The figures below come from `signoff run signoff/csa.toml` on the tool-sized design of commit
-5a139fa, on the netlist extracted by Magic with wiring capacitance, at the 13 corners of the
-specification. The run ended with SIGNOFF PASS. Magic's full DRC and the KLayout deck found no
-violation, LVS matched 19 devices and 6 ports, and the cell measures 60.4 by 71.8 um (4337 um² in
-the LVS figure) with 257 fF of wiring.
+The figures below come from `signoff run signoff/csa.toml` on the design of commit PACKEDCOMMIT
+(the tool-sized CSA with its pair in halves, the shielded input and the packed floorplan), on
+the netlist extracted by Magic with wiring capacitance, at the 13 corners of the specification.
+The run ended with SIGNOFF PASS. Magic's full DRC and the KLayout deck found no violation, LVS
+matched 23 devices and 6 ports, and the cell measures 56.6 by 49.0 um (2770 um² in the LVS
+figure) with 262 fF of wiring.
 
 | row | limit | worst | corner | tt_1v80_27 | best |
 |---|---|---|---|---|---|
 | open_loop_gain | ≥ 40 dB | 67.7 dB | ff_rchigh_1v62_125 | 70.4 dB | 70.9 dB |
-| peak_output | 80 to 105 % | 88.1 % | ss_rclow_1v62_125 | 91.0 % | 93.3 % |
-| rise_time | ≤ 25 ns | 18.6 ns | ss_rclow_1v62_125 | 12.9 ns | 9.6 ns |
-| return_time | ≤ 1000 ns | 613 ns | ff_rchigh_1v62_125 | 405 ns | 285 ns |
-| enc | ≤ 200 e- | 143 e- | ss_rclow_1v62_125 | 124 e- | 111 e- |
+| peak_output | 80 to 105 % | 87.8 % | ss_rclow_1v62_125 | 90.8 % | 93.2 % |
+| rise_time | ≤ 25 ns | 19.9 ns | ss_rclow_1v62_125 | 13.9 ns | 10.4 ns |
+| return_time | ≤ 1000 ns | 587 ns | ff_rchigh_1v62_125 | 384 ns | 270 ns |
+| enc | ≤ 200 e- | 148 e- | ss_rclow_1v62_125 | 128 e- | 116 e- |
 | power | ≤ 30 uW | 27.9 uW | ff_rchigh_1v98_125 | 25.0 uW | 22.0 uW |
-| peak_output_mismatch | 80 to 105 %, 10 samples | 90.5 % | tt_1v80_27 | | 91.5 % |
-| return_time_mismatch | ≤ 1000 ns, 10 samples | 423 ns | tt_1v80_27 | | 388 ns |
-| supply_rejection | ≤ -20 dB, 10 and 50 fF | -22.0 dB | ss_rclow_1v62_125, 10 fF | -25.6 dB (10 fF), -26.2 dB (50 fF) | -26.7 dB |
-| peak_output_light_load | 80 to 105 % at 10 fF | 99.2 % | ss_rchigh_1v62_m40 | 95.8 % | 92.5 % |
-| return_time_ikrum_low | ≤ 1000 ns at 8.5 nA | 719 ns | ff_rchigh_1v62_125 | 475 ns | 333 ns |
-| peak_output_ikrum_high | 80 to 105 % at 11.5 nA | 87.6 % | ss_rclow_1v62_125 | 90.6 % | 93.0 % |
+| peak_output_mismatch | 80 to 105 %, 10 samples | 90.1 % | tt_1v80_27 | | 91.4 % |
+| return_time_mismatch | ≤ 1000 ns, 10 samples | 401 ns | tt_1v80_27 | | 373 ns |
+| supply_rejection | ≤ -20 dB, 10 and 50 fF | -21.2 dB | ss_rclow_1v62_125, 10 fF | -24.7 dB (10 fF), -25.4 dB (50 fF) | -26.0 dB |
+| peak_output_light_load | 80 to 105 % at 10 fF | 98.0 % | ss_rchigh_1v62_m40 | 95.1 % | 92.1 % |
+| return_time_ikrum_low | ≤ 1000 ns at 8.5 nA | 688 ns | ff_rchigh_1v62_125 | 451 ns | 315 ns |
+| peak_output_ikrum_high | 80 to 105 % at 11.5 nA | 87.1 % | ss_rclow_1v62_125 | 90.3 % | 92.9 % |
 
 Against the hand-sized v1 (commit e786c82: -21.0 dB supply rejection, 19.9 ns rise, 25.9 uW), the
-tool gave M2 twelve fingers instead of eleven. The supply rejection gained 1.0 dB and the rise
-time 1.3 ns, for 2.0 uW of the power row's margin. The supply rejection of v0 was +3.3 dB at
+tool gave M2 twelve fingers instead of eleven, which on commit 5a139fa gained 1.0 dB of supply
+rejection and 1.3 ns of rise for 2.0 uW of the power row's margin. Splitting the pair and packing
+the cell then gave the rise time and the supply rejection back (see Layout). The supply rejection of v0 was +3.3 dB at
 ss_rclow_1v62_125 with 50 fF (`signoff sim signoff/csa.toml supply` on the extracted cell of
 commit 86fee8c), and its light-load peak 99.2 %. What carried the ripple, and what each fix
 gives, is in the hand sizing note.
 
-The stretch rows gate nothing. The spread of the return time over 30 samples is 0.025 (limit
-0.05) and is met. The gain from vdd to `out` up to 100 MHz reaches -10.3 dB at sf_1v62_m40 with
+The stretch rows gate nothing. The spread of the return time over 30 samples is 0.031 (limit
+0.05) and is met. The gain from vdd to `out` up to 100 MHz reaches -11.1 dB at sf_1v62_m40 with
 10 fF, because the loop peaks near 30 MHz at the light load. The peak against a fixed 25 mV runs
 from 76 to 109 %, because the MIM capacitor itself moves by +21 and -18 % over the cap corners.
-The baseline moves by 37 to 54 mV for 5 nA of leakage (limit 10 mV), because Rf of a 10 nA
+The baseline moves by 35 to 52 mV for 5 nA of leakage (limit 10 mV), because Rf of a 10 nA
 Krummenacher pair is near 15 MOhm.
 
 The planted faults are caught. Cf doubled gives a peak of 46 to 50 %, the Ikrum mirror cut
@@ -212,33 +214,120 @@ dimensions in one ruleset dict). Building a block is a call of `layout::build`, 
 Makefile's netlist, layout and LEF rules are pattern rules over `BLOCKS`. Devices come from
 Magic's sky130 generators with sizes read from the netlist.
 
-The input device M1 is drawn without the generator's own tap ring. Its sources are strapped to
-vss in metal1, and it stands alone in the project's closed p+ substrate ring, drawn by one call of
-`layout::guard_ring` and tied to vss. The gate, the drains and the source strap cross the ring in
-metal, and the ring is never broken.
+- The input device M1 is drawn without the generator's own tap ring. Its sources are strapped to
+  vss in metal1, and it stands alone in the project's closed p+ substrate ring, drawn by one call
+  of `layout::guard_ring` and tied to vss. The gate, the drains and the source strap cross the
+  ring in metal, and the ring is never broken.
+- The Krummenacher pair is split into halves, M10a, M11a, M11b and M10b, drawn A B B A in one row
+  at one 1.85 um pitch with the dummies MD1 and MD2 at its ends, every finger in one orientation,
+  inside its own p+ ring. The four sources share one metal2 ks strap, both M11 gates rise once to
+  the output bus, and each M10 half takes its gate to vref in metal4. Each half keeps the 1 um
+  finger of the unsplit pair.
+- The input net runs between vss metal1 lines 0.48 um away on both sides, under a narrow vss
+  metal2 cover that breaks only for Cf's via stack, the ks and kg crossings and M12's drain, and
+  the metal4 riser to Cf has a vss metal4 strip on each side.
+- R17 is folded into five 10 um segments in series, M18 stands at the left of the rows above the
+  core, and M14 shares M13's row.
+
+LVS reports 23 devices and 6 ports matched. Before netgen compares, the halves of each device are
+merged into one device of W 2 um on both sides and the shorted dummies (every terminal on vss)
+are dropped, so netgen itself compares 19 devices.
 
 `make check-layout` runs `cobsizer layoutcheck` (KLayout Python) on build/gds/csa.gds. It finds
-M1 from the layout itself, as the nfet whose gate is on the net labelled `in`, and checks that a
-closed p+ tap ring holds M1's diffusion and no other device's and is on the net labelled `vss`.
+the devices from the layout by their nets and prints one line per check:
+
+| check | what must hold | this layout |
+|---|---|---|
+| guard ring | a closed p+ tap ring on the net labelled vss holds M1's diffusion and no other device's | ok |
+| common centroid | the gate-area centroids of M10 and M11 coincide within 0.05 um, the halves are equal in W and L, and a dummy of the same W and L stands at each end of the row | both at (38.065, 0.600) um |
+| shield | every stretch of `in` metal, but the last 1 um at a device contact and Cf's plate, has vss metal beside it on both sides within 0.5 um or vss below or above it, over at least 90 % of its length | 96.96 % on the worst stretch |
+
 The fault guard_ring_deleted deletes the ring's call, and the check fails on it with
 `guard ring: FAIL`, while DRC and LVS still pass on that copy.
 
-The ring, against the same design before it (`signoff run signoff/csa.toml` on both), moved
-no binding row by more than a tenth of its figure:
+### Pins
 
-| figure | generator's ring | project's ring |
+The LEF's pins lie on the cell's edge. The supplies run as full-height metal4 straps that reach
+the bottom and the top, so a column of tiles joins them by abutment; the signal and bias ports
+face the right-hand neighbour, which the tile plan will give to the discriminator.
+
+| pin | layer | side |
 |---|---|---|
-| peak_output, worst | 88.13 % | 88.14 % |
-| rise_time, worst | 18.65 ns | 18.66 ns |
-| return_time, worst | 613.5 ns | 613.75 ns |
-| enc, worst | 143.09 e- | 143.07 e- |
-| supply_rejection, worst | -22.01 dB | -22.03 dB |
-| peak_output_light_load, worst | 99.19 % | 99.20 % |
-| return_time_mismatch, worst | 423.5 ns | 417.75 ns |
-| capacitance of `in` | 4.04 fF | 3.99 fF |
-| cell area | 4337 um² | 4238 um² |
+| in | metal1 | right |
+| out | metal2 | right |
+| ibias | metal3 | right |
+| ikrum | metal3 | right |
+| vdd | metal4 | bottom and top |
+| vss | metal4 | bottom and top |
 
-Gain (67.72 dB), power (27.87 uW) and the Ikrum rows (719 ns, 87.58 %) did not move.
+### Floorplan
+
+The cell went from 59.05 by 71.77 um (4238 um²) to 56.60 by 48.95 um (2770 um²). Measured as 1 um
+tiles with nothing drawn, 25 % of it is empty (47 % before). The device groups, boxes with
+their rings and wells:
+
+| group | area | share of the cell |
+|---|---|---|
+| input device M1 and its ring | 30.7 um² | 1.1 % |
+| fold source M2 | 136.6 um² | 4.9 % |
+| cascode M3 and sink M4 | 89.8 um² | 3.2 % |
+| Cf | 9.8 um² | 0.4 % |
+| pair, dummies and tail | 118.0 um² | 4.3 % |
+| slow loop M12 to M14 | 255.5 um² | 9.2 % |
+| bias devices M5 to M9 | 126.7 um² | 4.6 % |
+| pbias filter R17 and M18 | 380.1 um² | 13.7 % |
+
+The rest is wiring, channels and the spacing that the wells and rings need.
+
+### What the pair, the shield and the packing cost
+
+Against the design before them (commit 96a7ce6), each from a whole `signoff run`:
+
+| row | before | after |
+|---|---|---|
+| open_loop_gain | 67.72 dB | 67.72 dB |
+| peak_output | 88.14 % | 87.77 % |
+| rise_time | 18.66 ns | 19.92 ns |
+| return_time | 613.75 ns | 586.75 ns |
+| enc | 143.07 e- | 148.32 e- |
+| power | 27.87 uW | 27.87 uW |
+| peak_output_mismatch | 90.64 % | 90.11 % |
+| return_time_mismatch | 417.75 ns | 401.25 ns |
+| supply_rejection | -22.03 dB | -21.24 dB |
+| peak_output_light_load | 99.20 % | 97.97 % |
+| return_time_ikrum_low | 719.25 ns | 688.00 ns |
+| peak_output_ikrum_high | 87.58 % | 87.12 % |
+| return_time_spread, 30 samples | 0.025 | 0.031 |
+| output baseline, σ over 10 samples | 6.52 mV | 6.34 mV |
+| output baseline, σ over 30 samples | 8.23 mV | 6.42 mV |
+
+The rise time lost 1.26 ns, 5 points of its margin: 0.45 ns from the doubled pair (two 1 um
+halves each), about 0.25 ns from the shield's capacitance on `in`, about 0.3 ns from carrying
+`in` and `out` to the right edge, and the rest from longer wiring. The floorplan step alone cost
+0.29 ns, 1.2 points, against the one point we aimed for. The supply rejection lost 0.79 dB, of
+which the doubled pair took about 0.6 dB. The ENC rose with the input's capacitance to vss.
+The kit's mismatch has no gradient, so the common centroid's gain cannot show in simulation.
+The samples draw their random numbers per device, so the halves and the dummies give every
+sample a new draw, and the changes of the mismatch rows and the spreads mix the split's effect
+with that new draw; we have not separated the two.
+
+The extracted coupling of `in` to every other net, from build/signoff/csa/netlists/csa.spice of
+the same two runs:
+
+| net | before | after |
+|---|---|---|
+| vss | 2.24 fF | 7.62 fF |
+| fold | 0.60 fF | 0.58 fF |
+| out | 0.42 fF | 0.40 fF |
+| vdd | 0.36 fF | 0.32 fF |
+| kg | 0.20 fF | 0.13 fF |
+| ks | 0.09 fF | 0.19 fF |
+| vref | 0.06 fF | 0.11 fF |
+| ibias | 0.02 fF | 0.01 fF |
+| ikrum | | 0.01 fF |
+
+The shield turns the input's coupling to the other nets into capacitance to vss: about 2.3 fF on
+the core's wire and 2.7 fF on the 14.7 um extension that carries `in` to the right edge.
 
 ## Design equations
 
