@@ -54,7 +54,7 @@ signoff/pending, which is printed at the end of `make test`.
 
 ## Results
 
-The figures below come from `signoff run signoff/csa.toml` on the design of commit PACKEDCOMMIT
+The figures below come from `signoff run signoff/csa.toml` on the design of commit c2a6539
 (the tool-sized CSA with its pair in halves, the shielded input and the packed floorplan), on
 the netlist extracted by Magic with wiring capacitance, at the 13 corners of the specification.
 The run ended with SIGNOFF PASS. Magic's full DRC and the KLayout deck found no violation, LVS
