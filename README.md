@@ -95,20 +95,24 @@ The planted faults are caught. Cf doubled gives a peak of 46 to 50 %, the Ikrum 
 tenfold gives return times from 2207 ns to the 3000 ns run length, and the deleted guard ring
 fails the layout check (see Layout).
 
-`make corners` ran the step, noise, loop and supply testbenches on the extracted v1 netlist (commit
-8f71589, before the tool's sizing) at all 135 crossings of process, passive corner, supply and temperature (6 minutes on 8 cores).
-Every binding row held. The worst figures there were 86.9 % peak (sf_rclow_1v62_125), 20.1 ns
-rise (fs_rclow_1v62_125), 616 ns return (sf_rchigh_1v62_125), 147 e- ENC, 67.2 dB gain and
--20.8 dB supply rejection (sf_rclow_1v62_125, 10 fF), so the 13 corners are within 0.8 points,
-0.2 ns and 0.2 dB of the worst crossing.
+`make corners` ran the step, noise, loop and supply testbenches on the extracted cell of commit
+c2a6539 at all 135 crossings of process, passive corner, supply and temperature (15 minutes on 6
+cores, run from commit 27532d4). Every binding row held. The worst figures there were 86.9 % peak
+(ff_rclow_1v62_125), 20.1 ns rise (fs_rclow_1v62_125), 589 ns return (sf_rchigh_1v62_125), 149 e-
+ENC (fs_rclow_1v62_125), 67.7 dB gain, 27.9 uW and -21.1 dB supply rejection (sf_rclow_1v62_125,
+10 fF), so the 13 corners are within 0.9 points, 0.2 ns, 3 ns, 0.7 e- and 0.2 dB of the worst
+crossing. Of the stretch rows, the gain from vdd up to 100 MHz reaches -10.7 dB (sf_rclow_1v62_m40,
+10 fF) and the peak against 25 mV runs from 75.7 to 109.0 %.
 
 We checked the wiring resistance once with `parasitics = "rc"` on the v0 layout of commit bc8c683.
 The worst rise time grew from 19.7 to 20.3 ns and the peak moved from 89.7 to 89.6 %. The sign-off
 keeps capacitance only, because each testbench then stays within its CPU budget.
 
-On 2 cores (`taskset -c 0,1`), `.ci/run` in a fresh clone with an empty HOME took 268 s on commit
-8f71589, of which 251 s went to `make test`, and ran 173 ngspice runs in the sign-off (v0 took 122
-s with 134 runs, before the supply testbench and the light-load row).
+On 2 cores (`taskset -c 0,1`), `.ci/run` in a fresh clone of commit 27532d4 with an empty HOME
+took 1110 s, of which 37 s went to the Python environment and 1069 s to `make test` (323 s of
+pytest, 222 passed and 3 listed misses, then the sign-off), and ran 173 ngspice runs in the
+sign-off. `make corners` ran on the other six cores at the same time; alone, commit 96a7ce6 took
+696 s.
 
 ## Sizing
 
