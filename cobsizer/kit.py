@@ -87,3 +87,24 @@ def mim_parameters(cap, kit_name=KIT):
     if set(found) != {"ca", "dw"}:
         raise KitError(f"{path.name} does not give sw_cap_mim_ca and sw_cap_mim_dw in the form the model uses")
     return found["ca"], found["dw"] * 1e6
+
+
+def corner_tables(limits, where, error):
+    """The [[corner]] tables of a limits file, in their order, as name, process, vdd, temp and cap."""
+    tables = limits.get("corner")
+    if not isinstance(tables, list) or not tables:
+        raise error(f"{where} has no [[corner]] table")
+    corners = []
+    for table in tables:
+        try:
+            corner = {"name": str(table["name"]), "process": table["process"], "vdd": float(table["vdd"]),
+                      "temp": float(table["temp"]), "cap": table.get("cap", "nom")}
+        except (KeyError, TypeError, ValueError) as reason:
+            raise error(f"{where}: a corner lacks name, process, vdd or temp ({reason})") from None
+        if corner["process"] not in CORNERS:
+            raise error(f"{where}: corner {corner['name']} has process {corner['process']}, "
+                        f"which is not one of {' '.join(CORNERS)}")
+        if any(known["name"] == corner["name"] for known in corners):
+            raise error(f"{where}: corner {corner['name']} is given twice")
+        corners.append(corner)
+    return corners

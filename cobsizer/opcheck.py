@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit
-from .spice import CAP_MODELS, MOS_MODELS, RES_MODELS
+from .spice import CAP_MODELS, MOS_MODELS, RES_MODELS, subckt_body
 
 TOLERANCE = 0.10
 SIZE_TOLERANCE = 0.01
@@ -141,22 +141,7 @@ def read_corners(text, names=None, where="limits"):
         limits = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise OpcheckError(f"{where} is not TOML ({error})") from None
-    tables = limits.get("corner")
-    if not isinstance(tables, list) or not tables:
-        raise OpcheckError(f"{where} has no [[corner]] table")
-    corners = []
-    for table in tables:
-        try:
-            corner = {"name": str(table["name"]), "process": table["process"], "vdd": float(table["vdd"]),
-                      "temp": float(table["temp"])}
-        except (KeyError, TypeError, ValueError) as error:
-            raise OpcheckError(f"{where}: a corner lacks name, process, vdd or temp ({error})") from None
-        if corner["process"] not in kit.CORNERS:
-            raise OpcheckError(f"{where}: corner {corner['name']} has process {corner['process']}, "
-                               f"which is not one of {' '.join(kit.CORNERS)}")
-        if any(known["name"] == corner["name"] for known in corners):
-            raise OpcheckError(f"{where}: corner {corner['name']} is given twice")
-        corners.append(corner)
+    corners = kit.corner_tables(limits, where, OpcheckError)
     if names:
         unknown = [name for name in names if name not in [corner["name"] for corner in corners]]
         if unknown:
@@ -166,19 +151,6 @@ def read_corners(text, names=None, where="limits"):
 
 
 # NETLIST
-
-def logical_lines(text):
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if line.startswith("+"):
-            if not lines:
-                raise OpcheckError(f"line {number}: continuation before any statement")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        else:
-            lines.append((number, line))
-    return lines
-
 
 def size_value(text, where):
     # Sizes are bare numbers in um, as both xschem and Magic write them for the kit.
@@ -190,36 +162,18 @@ def size_value(text, where):
 
 def read_netlist(text, cell=CELL):
     """Ports of the cell and its transistors; kit capacitors, resistors and wiring parasitics are passed over."""
-    ports, transistors, inside = None, [], False
-    for number, line in logical_lines(text):
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
-            if ports is not None:
-                raise OpcheckError(f"subcircuit {cell} is defined twice")
-            ports, inside = tuple(words[2:]), True
-            continue
-        if not inside:
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if keyword.startswith("."):
-            raise OpcheckError(f"line {number}: '{words[0]}' inside {cell} is not handled")
+    ports, body = subckt_body(text, cell, OpcheckError)
+    transistors = []
+    for number, line in body:
+        keyword = line.split()[0].lower()
         if keyword[0] in "cr":
             continue
         if keyword[0] != "x":
-            raise OpcheckError(f"line {number}: {words[0]} is neither a kit device nor a wiring parasitic")
+            raise OpcheckError(f"line {number}: {line.split()[0]} is neither a kit device nor a wiring parasitic")
         transistor = instance(line, number)
         if transistor:
             transistors.append(transistor)
-    if ports is None:
-        raise OpcheckError(f"no .subckt {cell} in the netlist")
-    if inside:
-        raise OpcheckError(f"subcircuit {cell} has no .ends")
-    return ports, transistors
+    return tuple(ports), transistors
 
 
 def instance(line, number):

@@ -30,16 +30,17 @@ class Device:
     params: dict = field(default_factory=dict)
 
 
-def _logical_lines(text):
+def logical_lines(text, error=NetlistError):
+    """(line number, statement) with continuation lines joined; the number is the statement's first line."""
     lines = []
-    for raw in text.splitlines():
-        line = raw.rstrip()
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
         if line.startswith("+"):
             if not lines:
-                raise NetlistError("continuation line before any statement")
-            lines[-1] += " " + line[1:].strip()
+                raise error(f"line {number}: continuation before any statement")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
         else:
-            lines.append(line)
+            lines.append((number, line))
     return lines
 
 
@@ -51,20 +52,19 @@ def _number(text, where):
     return float(value)
 
 
-def parse_subckt(text, name):
-    """Devices of one subcircuit, in netlist order."""
+def subckt_body(text, name, error=NetlistError):
+    """Ports of one subcircuit and its element statements as (line number, statement)."""
     ports = None
-    devices = []
+    body = []
     inside = False
-    for number, line in enumerate(_logical_lines(text), 1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
+    for number, line in logical_lines(text, error):
+        if not line or line.startswith("*"):
             continue
-        words = stripped.split()
+        words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1 and words[1] == name:
             if ports is not None:
-                raise NetlistError(f"subcircuit {name} is defined twice")
+                raise error(f"subcircuit {name} is defined twice")
             ports = words[2:]
             inside = True
             continue
@@ -74,13 +74,19 @@ def parse_subckt(text, name):
             inside = False
             continue
         if keyword.startswith("."):
-            raise NetlistError(f"line {number}: '{words[0]}' inside {name} is not handled")
-        devices.append(_device(stripped, number))
+            raise error(f"line {number}: '{words[0]}' inside {name} is not handled")
+        body.append((number, line))
     if ports is None:
-        raise NetlistError(f"no .subckt {name} in the netlist")
+        raise error(f"no .subckt {name} in the netlist")
     if inside:
-        raise NetlistError(f"subcircuit {name} has no .ends")
-    return ports, devices
+        raise error(f"subcircuit {name} has no .ends")
+    return ports, body
+
+
+def parse_subckt(text, name):
+    """Devices of one subcircuit, in netlist order."""
+    ports, body = subckt_body(text, name)
+    return ports, [_device(line, number) for number, line in body]
 
 
 def _device(line, number):

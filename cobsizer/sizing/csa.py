@@ -53,19 +53,7 @@ def read_toml(path, what):
 
 
 def corners_of(limits, path):
-    corners = limits.get("corner")
-    if not isinstance(corners, list) or not corners:
-        raise SizingError(f"{path} has no [[corner]] table")
-    found = []
-    for corner in corners:
-        try:
-            found.append({"name": corner["name"], "process": corner["process"], "vdd": float(corner["vdd"]),
-                          "temp": float(corner["temp"]), "cap": corner.get("cap", "nom")})
-        except (KeyError, TypeError, ValueError) as error:
-            raise SizingError(f"{path}: a corner lacks name, process, vdd or temp ({error})") from None
-        if found[-1]["process"] not in kit.CORNERS:
-            raise SizingError(f"{path}: corner {found[-1]['name']} has process {found[-1]['process']}, "
-                              f"which is not one of {' '.join(kit.CORNERS)}")
+    found = kit.corner_tables(limits, path, SizingError)
     if SIZING_POINT not in [corner["name"] for corner in found]:
         raise SizingError(f"{path} has no corner {SIZING_POINT}, the sizing point")
     return found
