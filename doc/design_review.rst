@@ -98,7 +98,7 @@ Findings of the plan review
      - medium
      - Noise on a coarse subgrid, stored as its own table.
      - tests/test_tables.py: test_dr8_noise_point_matches_a_fresh_noise_deck (1 kHz, 1 MHz and
-       1 GHz within 1 %). `make tables` took 185 s on 2 cores, as the README records.
+       1 GHz within 1 %). `make tables` took 191 s on 2 cores, as the README records.
 
 Cases of the second review
 --------------------------

@@ -226,7 +226,8 @@ Magic's sky130 generators with sizes read from the netlist.
   at one 1.85 um pitch with the dummies MD1 and MD2 at its ends, every finger in one orientation,
   inside its own p+ ring. The four sources share one metal2 ks strap, both M11 gates rise once to
   the output bus, and each M10 half takes its gate to vref in metal4. Each half keeps the 1 um
-  finger of the unsplit pair.
+  finger of the unsplit pair, so each device is now 2 um wide: a 0.5 um finger carries its
+  current at 7 to 10 % less gm, which lengthens the return time by as much.
 - The input net runs between vss metal1 lines 0.48 um away on both sides, under a narrow vss
   metal2 cover that breaks only for Cf's via stack, the ks and kg crossings and M12's drain, and
   the metal4 riser to Cf has a vss metal4 strip on each side.
