@@ -170,7 +170,8 @@ Where the prediction misses by more than 10 %, the equation is short:
   It leaves out the in-node paths and the loop's peaking at 10 fF, which the extraction adds.
 
 `cobsizer opcheck` simulates the schematic at the 13 corners and holds each transistor's ID and gm
-against the sizing within 10 %. Of 390 figures, four miss: gm of M4, M5 and M6 (1 um fingers at L
+against the sizing within 10 %. Of 442 figures (17 transistors, the pair in halves, at 13
+corners; `make opcheck` on commit b17922b), four miss: gm of M4, M5 and M6 (1 um fingers at L
 8 um) by 10 to 12 % at -40 °C, because the tables hold a 5 um device. They are listed in
 signoff/pending. The check also runs on an extracted netlist, matching devices by type and
 terminal nets and summing their fingers (DR7).

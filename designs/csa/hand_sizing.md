@@ -6,7 +6,8 @@ tool existed. v0 met every row of the first specification, and v1 is v0 repaired
 rejection (see "Supply rejection" below). This note gives each hand number with its equation and
 inputs, and the simulated figure beside it. The design in the flow is now sized by `cobsizer size
 csa` on the same topology. It keeps every size of this note but M2 (twelve fingers of 1.35/3 um),
-M7 and M8 (1.35 um wide), so the figures below are those of v1.
+M7 and M8 (1.35 um wide) and the Krummenacher pair, whose devices are now each two 1/1 um halves
+drawn common-centroid with two dummies, so the figures below are those of v1.
 
 ## Circuit
 
