@@ -348,6 +348,12 @@ def test_the_least_shielded_stretch_is_reported_on_either_layer(case, name, stre
     assert line.endswith(f"{net} % of the input net shielded")
 
 
+@pytest.mark.xfail(strict=False, reason="listed miss: the check asks for vss within 0.5 um on each side, not for vss "
+                   "as the nearest metal, so a wire of another net between the input and its vss rail passes")
+def test_a_wire_of_another_net_between_the_input_and_its_rail_fails(case):
+    fails(case("shield_net_between"), "shield")
+
+
 def test_an_input_without_metal_beyond_its_ends_fails(case):
     line = fails(case("no_wire"), "shield")
 

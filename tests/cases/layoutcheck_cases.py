@@ -230,7 +230,7 @@ def input_wire(cell, stub=None):
 # only, and shield the rest with metal2 rails at the given spacing, or one rail, or a metal1 band
 # under it. A tied ring's vss pad lies under the upward run from 2.09 to 2.41 um, so the start
 # is moved on a case whose ring is not tied.
-def shield(cell, kind="above", start=WIRE_END_Y, end=WIRE_END_X, notches=(), spacing=300):
+def shield(cell, kind="above", start=WIRE_END_Y, end=WIRE_END_X, notches=(), spacing=300, between=None):
     corner = 1250 if kind != "above" else end
     plate = db.Region(db.Box(GATE[0] - 250, start, GATE[0] + 250, WIRE_Y + 500))
     plate += db.Region(db.Box(GATE[0] - 250, WIRE_Y - 250, corner, WIRE_Y + 500))
@@ -248,6 +248,11 @@ def shield(cell, kind="above", start=WIRE_END_Y, end=WIRE_END_X, notches=(), spa
     for rail in rails.get(kind, []):
         paint(cell, MET2, rail)
         label(cell, "vss", rail.center().x, rail.center().y, MET2_LABEL)
+    # a 0.14 um metal2 wire of another net, 0.14 um above the input, inside the upper rail's spacing
+    if between:
+        wire = db.Box(corner, top + 140, WIRE_END_X, top + 280)
+        paint(cell, MET2, wire)
+        label(cell, between, wire.center().x, wire.center().y, MET2_LABEL)
     if kind == "below":
         band = db.Box(corner, WIRE_Y - 250, WIRE_END_X, WIRE_Y + 250)
         paint(cell, MET1, band)
@@ -326,6 +331,7 @@ CASES = {
     "shield_sides": ringed(shield=dict(kind="sides", spacing=500)),
     "shield_sides_apart": ringed(shield=dict(kind="sides", spacing=500 + GRID)),
     "shield_one_side": ringed(shield=dict(kind="one_side", spacing=300)),
+    "shield_net_between": ringed(shield=dict(kind="sides", spacing=420, between="ibias")),
     "shield_below": ringed(shield=dict(kind="below")),
     "no_wire": ringed(wire=False, shield=None),
     "no_vss": case(pair=None, shield=None),

@@ -248,6 +248,10 @@ the devices from the layout by their nets and prints one line per check:
 | common centroid | the gate-area centroids of M10 and M11 coincide within 0.05 um, the halves are equal in W and L, and a dummy of the same W and L stands at each end of the row | both at (38.065, 0.600) um |
 | shield | every stretch of `in` metal, but the last 1 um at a device contact and Cf's plate, has vss metal beside it on both sides within 0.5 um or vss below or above it, over at least 90 % of its length | 96.96 % on the worst stretch |
 
+The shield check asks for vss metal within 0.5 um on each side, not for vss as the nearest metal:
+a wire of another net drawn between the input and its vss rail passes it. That case
+(shield_net_between in tests/cases/layoutcheck_cases.py) is a listed miss of the tests.
+
 The fault guard_ring_deleted deletes the ring's call, and the check fails on it with
 `guard ring: FAIL`, while DRC and LVS still pass on that copy.
 
