@@ -94,6 +94,43 @@ def test_missing_tables_fail_with_one_line(tmp_path):
     assert len(result.stderr.strip().splitlines()) == 1
 
 
+# OPERATING POINTS OF M3 AND M13
+CORNERS = [{"name": "tt_1v80_27", "process": "tt", "vdd": 1.8, "temp": 27.0},
+           {"name": "tt_1v62_125", "process": "tt", "vdd": 1.62, "temp": 125.0}]
+
+
+def characterised(tmp_path, monkeypatch, stdout):
+    monkeypatch.setattr(csa.subprocess, "run", lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, stdout, ""))
+    m3 = {"model": "pfet_01v8_hvt", "l": 0.5, "w": 8, "nf": 2}
+    m13 = {"l": 5, "w": 30, "nf": 6}
+    biases = {corner["name"]: {"out": 0.6, "i3": 1.5e-6, "vsg14": 0.6} for corner in CORNERS}
+    return csa.characterise(m3, m13, CORNERS, biases, tmp_path)
+
+
+def printed(name, temp=None):
+    values = "\n".join(f"{vector} = {value}" for vector, value in (
+        ("v(fold)", "1.2e+00"), ("@m.x3[gm]", "3e-05"), ("@m.x3[gds]", "1e-07"), ("@m.x3[cgs]", "-2e-15"),
+        ("@m.x3[cdd]", "4e-15"), ("@m.x13[cgg]", "1.1e-12")))
+    analysis = f"Doing analysis at TEMP = {temp:f} and TNOM = 27.000000\n" if temp is not None else ""
+    return f"{analysis}POINT {name}\n{values}\n"
+
+
+def test_operating_points_are_read_per_corner(tmp_path, monkeypatch):
+    points = characterised(tmp_path, monkeypatch, printed("tt_1v80_27", 27) + printed("tt_1v62_125", 125))
+
+    assert points["tt_1v62_125"] == {"fold": 1.2, "gm": 3e-05, "gds": 1e-07, "cgs": 2e-15, "cdd": 4e-15, "cg13": 1.1e-12}
+
+
+def test_operating_points_short_of_a_temperature_fail(tmp_path, monkeypatch):
+    with pytest.raises(csa.SizingError, match="the operating points at tt gave 1 temperatures for 2 corners"):
+        characterised(tmp_path, monkeypatch, printed("tt_1v80_27", 27) + printed("tt_1v62_125"))
+
+
+def test_operating_points_at_the_wrong_temperature_fail(tmp_path, monkeypatch):
+    with pytest.raises(csa.SizingError, match="the operating point of tt_1v62_125 ran at 27 °C, not 125 °C"):
+        characterised(tmp_path, monkeypatch, printed("tt_1v80_27", 27) + printed("tt_1v62_125", 27))
+
+
 def test_committed_sizing_is_the_tools_output(tmp_path):
     result = size("csa", "--out", str(tmp_path / "sizing.json"))
     assert result.returncode == 0, result.stderr

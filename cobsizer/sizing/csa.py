@@ -125,6 +125,8 @@ x13 kg vdd kg kg sky130_fd_pr__pfet_01v8 L={m13['l']} W={m13['w']} nf={m13['nf']
             raise SizingError(f"the operating points at {process} failed; see {run}/deck.sp")
         # each block holds its point's prints and then the next reset's analysis line
         temps = [float(temp) for temp in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", result.stdout)]
+        if len(temps) != len(group):
+            raise SizingError(f"the operating points at {process} gave {len(temps)} temperatures for {len(group)} corners")
         for block, corner, temp in zip(blocks, group, temps):
             name = block.split()[0]
             values = [abs(float(value)) for value in re.findall(r"^(?:v\(|@m)\S* = ([-+0-9.eE]+)", block, re.M)]
