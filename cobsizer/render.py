@@ -9,6 +9,8 @@ TEMPLATES = Path(__file__).resolve().parent / "templates"
 SCHEMATIC = "csa.sch.j2"
 BENCHES = ("step", "loop", "noise", "leak", "supply")
 BIAS = ("ibias", "ikrum")
+LOAD = ("cdet", "cload", "charge", "shaper_tau")
+LOAD_NAMES = ("cdet", "charge", "cload_max", "shaper_tau")
 KIT_PREFIX = "sky130_fd_pr__"
 
 # Symbol in sky130_fd_pr/ and first letter of the instance name for each model
@@ -20,7 +22,7 @@ SYMBOLS = {
     "sky130_fd_pr__res_xhigh_po_0p35": ("R", "res_xhigh_po_0p35.sym"),
 }
 SIZES = {"M": ("w", "l", "nf"), "C": ("w", "l"), "R": ("l",)}
-PREFIXES = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+PREFIXES = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class RenderError(Exception):
@@ -74,23 +76,45 @@ def device_sizes(name, device):
     return sizes
 
 
+def load_figures(record, path):
+    load = record.get("load")
+    if not isinstance(load, dict):
+        raise RenderError(f"{path}: no \"load\" table")
+    for key in LOAD:
+        if key not in load:
+            raise RenderError(f"{path}: no load {key}")
+
+    cload = load["cload"]
+    if not isinstance(cload, list) or not cload or not all(positive(value) for value in cload):
+        raise RenderError(f"{path}: load cload is {json.dumps(cload)}, not a list of positive numbers")
+    for key in LOAD:
+        if key != "cload" and not positive(load[key]):
+            raise RenderError(f"{path}: load {key} is {json.dumps(load[key])}, not a positive number")
+    return {"cdet": load["cdet"], "charge": load["charge"], "cload_max": max(cload), "shaper_tau": load["shaper_tau"]}
+
+
 def context(record, names, path):
-    missing = sorted(name for name in names if name not in BIAS and name not in record["devices"])
+    devices = sorted(name for name in names if name not in BIAS and name not in LOAD_NAMES)
+    missing = [name for name in devices if name not in record["devices"]]
     missing += sorted(name for name in names if name in BIAS and name not in record["bias"])
     if missing:
         raise RenderError(f"{path}: no {', '.join(missing)}")
 
     values = {}
-    for name in names:
-        if name in BIAS:
-            if not positive(record["bias"][name]):
-                raise RenderError(f"{path}: bias {name} is {json.dumps(record['bias'][name])}, not a positive number")
-            values[name] = record["bias"][name]
-        else:
-            try:
-                values[name] = device_sizes(name, record["devices"][name])
-            except RenderError as error:
-                raise RenderError(f"{path}: {error}") from None
+    for name in devices:
+        try:
+            values[name] = device_sizes(name, record["devices"][name])
+        except RenderError as error:
+            raise RenderError(f"{path}: {error}") from None
+
+    for name in sorted(names & set(BIAS)):
+        if not positive(record["bias"][name]):
+            raise RenderError(f"{path}: bias {name} is {json.dumps(record['bias'][name])}, not a positive number")
+        values[name] = record["bias"][name]
+
+    if names & set(LOAD_NAMES):
+        figures = load_figures(record, path)
+        values.update((name, figures[name]) for name in names & set(LOAD_NAMES))
     return values
 
 
@@ -119,7 +143,7 @@ def render(sizing, templates=None, schematic="designs/csa/csa.sch", benches="ben
         except jinja2.TemplateSyntaxError as error:
             raise RenderError(f"template {name}, line {error.lineno}: {error.message}") from None
 
-    # the templates themselves name the devices and currents they need
+    # the templates themselves name the devices, currents and load figures they need
     names = set().union(*(meta.find_undeclared_variables(tree) for tree in trees.values()))
     values = context(record, names, sizing)
 

@@ -12,6 +12,7 @@ from cobsizer.render import BENCHES, RenderError, render
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SIZING = ROOT / "designs/csa/sizing.json"
+ABSENT = object()
 
 
 def render_into(folder, sizing):
@@ -24,13 +25,30 @@ def cli_render(folder, sizing):
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
+def refused_in_one_line(out, sizing, message):
+    (out / "benches").mkdir(parents=True)
+    (out / "csa.sch").write_text("previous\n")
+
+    result = cli_render(out, sizing)
+
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1
+    assert result.stderr.startswith("cobsizer: render: ") and message in result.stderr
+    assert sorted(path.relative_to(out).as_posix() for path in out.rglob("*")) == ["benches", "csa.sch"]
+    assert (out / "csa.sch").read_text() == "previous\n"
+
+
 def edited_sizing(folder, keys, value):
     record = json.loads(SIZING.read_text())
     *parents, last = keys
     table = record
     for key in parents:
         table = table[key]
-    table[last] = value
+    if value is ABSENT:
+        del table[last]
+    else:
+        table[last] = value
     path = folder / "sizing.json"
     path.write_text(json.dumps(record))
     return path
@@ -67,18 +85,23 @@ def test_every_output_names_its_generator_on_the_first_line(tmp_path):
 ])
 def test_a_bad_sizing_stops_with_one_line_and_writes_nothing(tmp_path, case, message):
     sizing = CASES / case if case else tmp_path / "absent.json"
-    out = tmp_path / "out"
-    (out / "benches").mkdir(parents=True)
-    (out / "csa.sch").write_text("previous\n")
+    refused_in_one_line(tmp_path / "out", sizing, message)
 
-    result = cli_render(out, sizing)
 
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert len(result.stderr.splitlines()) == 1
-    assert result.stderr.startswith("cobsizer: render: ") and message in result.stderr
-    assert sorted(path.relative_to(out).as_posix() for path in out.rglob("*")) == ["benches", "csa.sch"]
-    assert (out / "csa.sch").read_text() == "previous\n"
+@pytest.mark.parametrize("keys, value, message", [
+    (("load",), ABSENT, 'no "load" table'),
+    (("load", "cdet"), ABSENT, "no load cdet"),
+    (("load", "cdet"), "150f", 'load cdet is "150f", not a positive number'),
+    (("load", "cdet"), float("nan"), "load cdet is NaN, not a positive number"),
+    (("load", "charge"), -2.5e-16, "load charge is -2.5e-16, not a positive number"),
+    (("load", "shaper_tau"), 0, "load shaper_tau is 0, not a positive number"),
+    (("load", "cload"), [], "load cload is [], not a list of positive numbers"),
+    (("load", "cload"), [1e-14, -5e-14], "load cload is [1e-14, -5e-14], not a list of positive numbers"),
+    (("load", "cload"), 5e-14, "load cload is 5e-14, not a list of positive numbers"),
+])
+def test_a_bad_load_stops_with_one_line_and_writes_nothing(tmp_path, keys, value, message):
+    sizing = edited_sizing(tmp_path, keys, value)
+    refused_in_one_line(tmp_path / "out", sizing, message)
 
 
 @pytest.mark.parametrize("keys, value, message", [
@@ -102,6 +125,34 @@ def test_a_width_just_above_zero_is_rendered(tmp_path):
 
     render_into(tmp_path, sizing)
     assert " W=0.001 " in (tmp_path / "designs/csa/csa.sch").read_text()
+
+
+# LOAD
+
+def test_another_detector_capacitance_reaches_every_bench(tmp_path):
+    sizing = edited_sizing(tmp_path, ("load", "cdet"), 300e-15)
+
+    render_into(tmp_path, sizing)
+    for bench in BENCHES:
+        text = (tmp_path / f"benches/csa/{bench}.sp").read_text()
+        assert " cdet=300f " in text.splitlines()[1], bench
+        assert "Cdet in 0 {cdet}\n" in text, bench
+        assert "150f" not in text, bench
+
+
+def test_the_charge_the_shaper_and_the_heaviest_load_come_from_the_sizing(tmp_path):
+    sizing = edited_sizing(tmp_path, ("load",), {"cdet": 150e-15, "cload": [20e-15, 80e-15, 10e-15],
+                                                 "charge": 0.5e-15, "shaper_tau": 25e-9})
+
+    render_into(tmp_path, sizing)
+    benches = {bench: (tmp_path / f"benches/csa/{bench}.sp").read_text() for bench in BENCHES}
+    for bench, text in benches.items():
+        assert text.splitlines()[1].endswith(" cdet=150f cload=80f"), bench
+        assert "50f" not in text.replace("150f", ""), bench
+    for bench in ("step", "noise"):
+        assert " q=0.5f " in benches[bench] and "\nlet charge = 0.5f\n" in benches[bench], bench
+        assert "0.25f" not in benches[bench], bench
+    assert " tau=25n " in benches["noise"] and "50n" not in benches["noise"]
 
 
 # NETLIST
