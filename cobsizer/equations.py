@@ -1,6 +1,7 @@
 import math
 
 import numpy as np
+from scipy import signal
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -116,41 +117,197 @@ def rise_time_constant(gm1, c_in, c_out, cf):
     return (c_in * c_out + cf * (c_in + c_out)) / (gm1 * cf)
 
 
-def two_pole_pulse(t, tau_r, tau_f):
-    """Response to a charge step of a rise pole τr and a decay pole τf, normalised to the
-    undecayed step: τf/(τf − τr)·(e^(−t/τf) − e^(−t/τr))."""
-    if math.isclose(tau_r, tau_f):
-        return t / tau_f * math.exp(-t / tau_f)
-    return tau_f / (tau_f - tau_r) * (math.exp(-t / tau_f) - math.exp(-t / tau_r))
+# LOOP
+# One model of the CSA's pulse serves the peak, the rise, the return and the noise.
+
+def _product(columns, matrix):
+    """COLUMNS (time by state) times MATRIX transposed, column by column, because BLAS threads
+    only spin on a product this narrow."""
+    return np.stack([sum(columns[:, j] * matrix[i, j] for j in range(matrix.shape[1]))
+                     for i in range(matrix.shape[0])], axis=1)
 
 
-def peak_time(tau_r, tau_f):
-    """Time of the two-pole pulse's peak, τr·τf/(τf − τr)·ln(τf/τr)."""
-    _positive(tau_r=tau_r, tau_f=tau_f)
-    if math.isclose(tau_r, tau_f):
-        return tau_f
-    return tau_r * tau_f / (tau_f - tau_r) * math.log(tau_f / tau_r)
+class Pulse:
+    """Output of the CSA for a charge step, as a share of the undecayed step.
 
+    The amplifier closes its loop through Cf with the rise pole τr. The Krummenacher current is
+    taken from the input, so it passes the rise pole as well, and it lags the output by the pole
+    of the pair's common source, τks = C_ks/(gm10 + gm11). In small signal the pulse is
 
-def _crossing(level, low, high, tau_r, tau_f, rising):
-    # bisection on a monotonic stretch of the pulse, by count
-    for _ in range(200):
-        middle = (low + high) / 2
-        above = two_pole_pulse(middle, tau_r, tau_f) > level
-        if above == rising:
-            high = middle
+        P(s) = τf·(1 + s·τks)/(τf·τr·τks·s³ + τf·(τr + τks)·s² + τf·s + 1)
+
+    with τf = Rf·Cf, and the states are the step left on Cf (w), the output (u) and the common
+    source (k):
+
+        w' = 2·k/τf    u' = (w − u)/τr    k' = −(u + 2·k)/(2·τks)
+
+    With an excursion and the pair's n·UT given, the pair is two weak-inversion devices on a
+    common source: w' = −(2·n·UT/τf)·(e^(−k/n·UT) − 1) and
+    k' = (n·UT/(2·τks))·(e^(−k/n·UT) + e^(−(u + k)/n·UT) − 2), whose differential current is the
+    tanh of the output and whose common source moves with ln cosh of it. Without τks the pair
+    is the tanh alone, w' = −(2·n·UT/τf)·tanh(u/(2·n·UT)). The nonlinear part is added by
+    Picard iteration over the exact linear propagator on a fixed grid, so each search on the
+    pulse has a count and no tolerance in seconds.
+    """
+
+    POINTS = 1500
+    MOST_POINTS = 100000
+    ITERATIONS = 12
+
+    def __init__(self, tau_r, tau_f, tau_ks=0.0, excursion=0.0, n_ut=None):
+        _positive(tau_r=tau_r, tau_f=tau_f)
+        for name, value in (("tau_ks", tau_ks), ("excursion", excursion)):
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+                raise EquationError(f"{name} must be a number not below 0, got {value!r}")
+        if excursion > 0:
+            _positive(n_ut=n_ut)
+        self.tau_r, self.tau_f, self.tau_ks = tau_r, tau_f, tau_ks
+        if tau_ks == 0:
+            self.numerator = [tau_f]
+            self.denominator = [tau_f * tau_r, tau_f, 1.0]
+            self.matrix = np.array([[0, -1 / tau_f], [1 / tau_r, -1 / tau_r]])
         else:
-            low = middle
-    return (low + high) / 2
+            self.numerator = [tau_f * tau_ks, tau_f]
+            self.denominator = [tau_f * tau_r * tau_ks, tau_f * (tau_r + tau_ks), tau_f, 1.0]
+            self.matrix = np.array([[0, 0, 2 / tau_f], [1 / tau_r, -1 / tau_r, 0],
+                                    [0, -1 / (2 * tau_ks), -1 / tau_ks]])
+        poles = np.roots(self.denominator)
+        if np.any(poles.real >= 0):
+            raise EquationError("the loop's pulse has a pole that does not decay")
+        self.slowest = float(-1 / poles.real.max())
+        # the grid holds the rise with ten steps to τr at least
+        horizon = 10 * self.slowest + 20 * tau_r
+        count = min(max(self.POINTS, math.ceil(10 * horizon / tau_r)), self.MOST_POINTS)
+        self.time = np.linspace(0, horizon, count + 1)
+        self.output = self._solve(excursion, n_ut)
 
+    # WAVEFORM
 
-def rise_time_10_90(tau_r, tau_f):
-    """10-90 % rise of the two-pole pulse, found on its leading edge."""
-    top = peak_time(tau_r, tau_f)
-    peak = two_pole_pulse(top, tau_r, tau_f)
-    t10 = _crossing(0.1 * peak, 0.0, top, tau_r, tau_f, rising=True)
-    t90 = _crossing(0.9 * peak, 0.0, top, tau_r, tau_f, rising=True)
-    return t90 - t10
+    def _solve(self, excursion, n_ut):
+        eigenvalues, vectors = np.linalg.eig(self.matrix)
+        inverse = np.linalg.inv(vectors)
+        start = np.zeros(len(eigenvalues))
+        start[0] = 1.0
+        modes = np.exp(np.outer(self.time, eigenvalues)) * (inverse @ start)
+        linear = np.real(_product(modes, vectors))
+        if excursion == 0:
+            return linear[:, 1]
+
+        # each mode integrates its share of the nonlinear rate, held linear between grid points
+        step = self.time[1]
+        decay = np.exp(eigenvalues * step)
+        late = (decay - 1 - eigenvalues * step) / (eigenvalues ** 2 * step)
+        early = (decay - 1) / eigenvalues - late
+        scale = n_ut / excursion
+        # only the pair's rates are nonlinear, and they read only the output and the common source
+        read = [1] if self.tau_ks == 0 else [1, 2]
+        states = {index: linear[:, index] for index in read}
+        for _ in range(self.ITERATIONS):
+            rates = self._nonlinear_rate(states, scale)
+            correction = []
+            for mode in range(len(eigenvalues)):
+                share = sum(rate * inverse[mode, index] for index, rate in rates.items())
+                correction.append(signal.lfilter([late[mode], early[mode]], [1, -decay[mode]], share))
+            updated = {index: linear[:, index] + np.real(sum(part * vectors[index, mode]
+                                                             for mode, part in enumerate(correction)))
+                       for index in read}
+            change = np.max(np.abs(updated[1] - states[1]))
+            states = updated
+            if change < 1e-5:
+                return states[1]
+        raise EquationError(f"the loop's pulse does not settle in {self.ITERATIONS} iterations at an "
+                            f"excursion of {excursion / n_ut:.3g} n·UT")
+
+    def _nonlinear_rate(self, states, scale):
+        """What the pair adds to the linear rates, in units of the excursion per second, for the
+        states that it moves."""
+        u = states[1]
+        if self.tau_ks == 0:
+            half = 2 * scale
+            return {0: -(half * np.tanh(u / half) - u) / self.tau_f}
+        k = states[2]
+        source = np.exp(-k / scale)
+        return {0: -(2 * scale * (source - 1) + 2 * k) / self.tau_f,
+                2: (scale * (source + np.exp(-(u + k) / scale) - 2) + u + 2 * k) / (2 * self.tau_ks)}
+
+    # FIGURES
+
+    def peak(self):
+        """Time and value of the largest output, refined by a parabola through the grid's
+        largest point and its neighbours."""
+        index = int(np.argmax(self.output))
+        if 0 < index < len(self.output) - 1:
+            before, top, after = self.output[index - 1:index + 2]
+            curvature = before - 2 * top + after
+            if curvature < 0:
+                shift = (before - after) / (2 * curvature)
+                return (self.time[index] + shift * self.time[1],
+                        float(top - (before - after) * shift / 4))
+        return self.time[index], float(self.output[index])
+
+    def _between(self, index, level):
+        # linear interpolation of the instant at which the output crosses LEVEL after INDEX
+        low, high = self.output[index], self.output[index + 1]
+        return self.time[index] + (level - low) / (high - low) * self.time[1]
+
+    def crossing(self, level):
+        """First instant on the leading edge at which the output reaches LEVEL."""
+        _, peak = self.peak()
+        if not 0 < level <= peak:
+            raise EquationError(f"level {level:g} is not on the leading edge of a pulse of {peak:g}")
+        index = int(np.argmax(self.output >= level))
+        return self._between(max(index - 1, 0), level)
+
+    def rise(self):
+        """10 to 90 % of the peak on the leading edge."""
+        _, peak = self.peak()
+        return self.crossing(0.9 * peak) - self.crossing(0.1 * peak)
+
+    def settle(self, band=0.05):
+        """Last instant at which the output lies outside ±band of its peak, an undershoot of
+        the pulse included."""
+        _positive(band=band)
+        _, peak = self.peak()
+        level = band * peak
+        outside = np.abs(self.output) > level
+        if outside[-1]:
+            raise EquationError(f"the pulse is still outside the band at {self.time[-1]:g} s")
+        index = int(np.nonzero(outside)[0].max())
+        sign = 1 if self.output[index] > 0 else -1
+        return self._between(index, sign * level)
+
+    # SMALL SIGNAL
+
+    def transfer(self, frequency):
+        """P(j·2π·f), the small-signal pulse's Laplace transform on the imaginary axis."""
+        s = 2j * math.pi * np.asarray(frequency, dtype=float)
+        return np.polyval(self.numerator, s) / np.polyval(self.denominator, s)
+
+    def shaped_peak(self, tau):
+        """Largest output of a CR-RC shaper of time constant τ behind the small-signal pulse.
+
+        Each pole p of the pulse, with its residue r, gives
+        r·a·((e^(p·t) − e^(−a·t))/k − a·(e^(p·t) − e^(−a·t)·(1 + k·t))/k²) behind the shaper's
+        impulse response a·(1 − a·t)·e^(−a·t), with a = 1/τ and k = a + p.
+        """
+        _positive(tau=tau)
+        poles = np.roots(self.denominator)
+        residues = np.polyval(self.numerator, poles) / np.polyval(np.polyder(self.denominator), poles)
+        rate = 1 / tau
+        time = np.linspace(0, self.peak()[0] + 20 * tau, 4001)[:, None]
+        k = rate + poles
+        # a pole on the shaper's own would divide by zero, and moving it by a millionth changes nothing
+        k = np.where(np.abs(k) < 1e-6 * rate, 1e-6 * rate, k)
+        own, shaper = np.exp(poles * time), np.exp(-rate * time)
+        terms = rate * ((own - shaper) / k - rate * (own - shaper * (1 + k * time)) / k ** 2)
+        response = np.abs(np.real(sum(terms[:, index] * residue for index, residue in enumerate(residues))))
+        index = int(np.argmax(response))
+        if 0 < index < len(response) - 1:
+            before, top, after = response[index - 1:index + 2]
+            curvature = before - 2 * top + after
+            if curvature < 0:
+                return float(top - (before - after) ** 2 / (8 * curvature))
+        return float(response[index])
 
 
 # PEAK
@@ -171,44 +328,9 @@ def ballistic_factor(tau_r, tau_f):
     return x ** (x / (1 - x))
 
 
-def loop_poles(tau_r, tau_f):
-    """Time constants τ1 < τ2 of the decay inside the amplifier's loop.
-
-    The Krummenacher current is taken from the input, so the output answers it through the rise
-    pole as well, and the pulse's poles solve τf·τr·s² + τf·s + 1 = 0: τ1 + τ2 = τf and
-    τ1·τ2 = τr·τf.
-    """
-    _positive(tau_r=tau_r, tau_f=tau_f)
-    discriminant = tau_f ** 2 - 4 * tau_r * tau_f
-    if discriminant <= 0:
-        raise EquationError(f"the loop rings: τr {tau_r:g} s is over a quarter of τf {tau_f:g} s")
-    root = math.sqrt(discriminant)
-    return (tau_f - root) / 2, (tau_f + root) / 2
-
-
-def loop_ballistic_factor(tau_r, tau_f, tau_ks=0.0, points=4000):
-    """Peak share of the CSA's pulse, Q/Cf being 1.
-
-    Without a lag of the discharge the pulse is (τf/τ2)·two-pole pulse of the loop poles, whose
-    peak is (τf/τ2)·x^(x/(1 − x)) with x = τ1/τ2. When the discharge current lags the output by
-    the pole of the pair's common source, τks = C_ks/(gm10 + gm11), the pulse is
-    τf·(1 + s·τks)/(τf·τr·τks·s³ + τf·(τr + τks)·s² + τf·s + 1), whose impulse response is taken on
-    a fixed grid over eight decay constants.
-    """
-    _positive(tau_r=tau_r, tau_f=tau_f)
-    if not isinstance(tau_ks, (int, float)) or not math.isfinite(tau_ks) or tau_ks < 0:
-        raise EquationError(f"tau_ks must be a number not below 0, got {tau_ks!r}")
-    if tau_ks == 0 and tau_f > 4 * tau_r:
-        tau_1, tau_2 = loop_poles(tau_r, tau_f)
-        return tau_f / tau_2 * ballistic_factor(tau_1, tau_2)
-    # impulse response from the poles and residues of the three-pole pulse
-    numerator = [tau_f * tau_ks, tau_f]
-    denominator = [tau_f * tau_r * tau_ks, tau_f * (tau_r + tau_ks), tau_f, 1]
-    poles = np.roots(denominator)
-    residues = np.polyval(numerator, poles) / np.polyval(np.polyder(denominator), poles)
-    time = np.linspace(0, 8 * (tau_f + tau_ks), points + 1)
-    response = np.real(np.exp(np.outer(time, poles)) @ residues)
-    return float(response.max())
+def loop_ballistic_factor(tau_r, tau_f, tau_ks=0.0):
+    """Peak share of the CSA's small-signal pulse, Q/Cf being 1."""
+    return Pulse(tau_r, tau_f, tau_ks).peak()[1]
 
 
 def charge_transfer(gain, cf, c_in):
@@ -217,33 +339,21 @@ def charge_transfer(gain, cf, c_in):
     return gain * cf / (c_in + (1 + gain) * cf)
 
 
-def peak_share(cf_ref, cf, c_par, gain, c_in, tau_r, tau_f, tau_ks=0.0):
+def peak_share(cf_ref, cf, c_par, gain, c_in, pulse):
     """Peak as a share of Q/Cf_ref.
 
     The feedback parasitics c_par add to the design's Cf, the charge transfer loses what the
-    finite gain leaves on the input, and the decay takes the ballistic factor of the loop. cf_ref
+    finite gain leaves on the input, and the decay takes the peak of the loop's pulse. cf_ref
     and cf are the specified capacitor and the design's, each at the corner run.
     """
     _positive(cf_ref=cf_ref, cf=cf)
     if not isinstance(c_par, (int, float)) or not math.isfinite(c_par) or c_par < 0:
         raise EquationError(f"c_par must be a number not below 0, got {c_par!r}")
     feedback = cf + c_par
-    return (cf_ref / feedback * charge_transfer(gain, feedback, c_in)
-            * loop_ballistic_factor(tau_r, tau_f, tau_ks))
+    return cf_ref / feedback * charge_transfer(gain, feedback, c_in) * pulse.peak()[1]
 
 
 # RETURN
-
-def decay_time(tau_f, excursion, swing, band=0.05):
-    """Time for the Krummenacher decay to bring an excursion into the band.
-
-    The pair gives i = (Ikrum/2)·tanh(v/swing) with swing = 2·n·UT, which is v/Rf for small v and
-    the slew limit Ikrum/2 for large ones. Then sinh(v/swing) falls as e^(−t/τf), so the time
-    to band·excursion is τf·ln(sinh(excursion/swing)/sinh(band·excursion/swing)).
-    """
-    _positive(tau_f=tau_f, excursion=excursion, swing=swing, band=band)
-    return tau_f * math.log(math.sinh(excursion / swing) / math.sinh(band * excursion / swing))
-
 
 def slow_loop_undershoot(cf, gm10, gm12, cg13):
     """Undershoot of the slow loop as a share of the peak, about 2·Cf·gm12/(gm10·Cg13) (DR1)."""
@@ -251,16 +361,17 @@ def slow_loop_undershoot(cf, gm10, gm12, cg13):
     return 2 * cf * gm12 / (gm10 * cg13)
 
 
-def return_time(tau_r, tau_f, excursion, swing, undershoot, tau_slow, band=0.05):
+def return_time(pulse, undershoot, tau_slow, band=0.05):
     """Time from the injection until the output stays within the band around the baseline.
 
-    The fast decay is timed from the peak. An undershoot larger than the band then recovers with
-    the slow loop's time constant Cg13/gm12, which adds τslow·ln(undershoot/band).
+    The pulse settles into the band at pulse.settle(band), the pair's large-signal law included.
+    An undershoot of the slow loop larger than the band then recovers with its time constant
+    Cg13/gm12, which adds τslow·ln(undershoot/band).
     """
-    _positive(tau_slow=tau_slow)
+    _positive(tau_slow=tau_slow, band=band)
     if undershoot < 0:
         raise EquationError(f"undershoot must not be negative, got {undershoot:g}")
-    time = peak_time(tau_r, tau_f) + decay_time(tau_f, excursion, swing, band)
+    time = pulse.settle(band)
     if undershoot > band:
         time += tau_slow * math.log(undershoot / band)
     return time
@@ -302,6 +413,62 @@ def enc_total(*parts):
     return math.sqrt(sum(part ** 2 for part in parts))
 
 
+def pair_noise_density(frequency, pair, tail, leak, tau_ks=0.0):
+    """Current-noise density in A²/Hz that the Krummenacher pair, its tail and the leakage device
+    put into the input, at each frequency.
+
+    PAIR holds the drain-current densities of M10 and M11, TAIL that of the tail M16 with its
+    mirror's, LEAK that of M12, each a number or an array over the frequencies. The common source
+    takes the sum i10 + i11 − i16 into the admittance 2·gm10 + s·C_ks, so M10 passes
+    i10·(1 − x) − (i11 − i16)·x into the input with x = 1/(2·(1 + s·τks)). At low frequency this is
+    (i10 − i11 + i16)/2, whose density is 2·q·I16/2 for shot noise with I16/2 in each device. M12
+    adds its own.
+    """
+    if not isinstance(tau_ks, (int, float)) or not math.isfinite(tau_ks) or tau_ks < 0:
+        raise EquationError(f"tau_ks must be a number not below 0, got {tau_ks!r}")
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    share = 1 / (2 * (1 + s * tau_ks))
+    m10, m11 = pair
+    parts = [np.asarray(value, dtype=float) * np.ones(s.shape) for value in (m10, m11, tail, leak)]
+    if any(not np.all(np.isfinite(part)) or np.any(part < 0) for part in parts):
+        raise EquationError("a drain-current noise density is not a non-negative number")
+    m10, m11, tail, leak = parts
+    return np.abs(1 - share) ** 2 * m10 + np.abs(share) ** 2 * (m11 + tail) + leak
+
+
+def enc_loop(pulse, density, tau, start=1e3, stop=1e9, per_decade=50):
+    """ENC in electrons of a current noise density at the input, density(f) in A²/Hz, through
+    the CSA's pulse and a CR-RC shaper of time constant τ.
+
+    The noise is integrated on the noise testbench's grid, and divided by the shaper's peak for
+    one electron. Cf cancels. A series voltage noise en² at the input device's gate enters as
+    the current density en²·(2π·f·C_total)².
+    """
+    _positive(tau=tau, start=start, stop=stop)
+    if stop <= start:
+        raise EquationError(f"the noise band {start:g} to {stop:g} Hz is empty")
+    count = int(round(per_decade * math.log10(stop / start))) + 1
+    frequency = np.logspace(math.log10(start), math.log10(stop), count)
+    s = 2j * math.pi * frequency
+    gain = np.abs(pulse.transfer(frequency) * s * tau / (1 + s * tau) ** 2) ** 2
+    values = np.asarray(density(frequency), dtype=float) * np.ones_like(frequency)
+    if not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise EquationError("the noise density is not a non-negative number at every frequency")
+    power = float(np.sum((values[1:] * gain[1:] + values[:-1] * gain[:-1]) / 2 * np.diff(frequency)))
+    return math.sqrt(power) / (CHARGE * pulse.shaped_peak(tau))
+
+
+def series_density(voltage, c_total):
+    """Input current density of a series voltage noise at the input device's gate, VOLTAGE in
+    V²/Hz as a number or a function of the frequency: voltage·(2π·f·C_total)²."""
+    _positive(c_total=c_total)
+    if callable(voltage):
+        return lambda f: voltage(f) * (2 * math.pi * np.asarray(f) * c_total) ** 2
+    if not isinstance(voltage, (int, float)) or not math.isfinite(voltage) or voltage < 0:
+        raise EquationError(f"the series noise must be a number not below 0, got {voltage!r}")
+    return lambda f: voltage * (2 * math.pi * np.asarray(f) * c_total) ** 2
+
+
 # IKRUM WINDOW
 
 FIELDS = ("gm1", "c_in", "c_out", "cf", "cf_ref", "c_par", "c_ks", "gain", "slope", "temp_c", "cg13",
@@ -333,6 +500,7 @@ class Corner:
         thermal_voltage(figures["temp_c"])
         self.name = name
         self.charge = charge
+        self._pulses = {}
         for key, value in figures.items():
             setattr(self, key, value)
 
@@ -355,18 +523,28 @@ class Corner:
         """Ikrum above which τf falls under 4·τr and the loop's pulse rings."""
         return self.slope * thermal_voltage(self.temp_c) * self.feedback() / self.tau_r()
 
+    def step(self):
+        """The undecayed output step in V, Q/(Cf + C_par) times the charge transfer."""
+        feedback = self.feedback()
+        return self.charge / feedback * charge_transfer(self.gain, feedback, self.c_in)
+
+    def pulse(self, i_krum):
+        if i_krum not in self._pulses:
+            self._pulses[i_krum] = Pulse(self.tau_r(), self.tau_f(i_krum), self.tau_ks(i_krum), self.step(),
+                                         self.slope * thermal_voltage(self.temp_c))
+        return self._pulses[i_krum]
+
     def peak(self, i_krum):
-        return peak_share(self.cf_ref, self.cf, self.c_par, self.gain, self.c_in, self.tau_r(),
-                          self.tau_f(i_krum), self.tau_ks(i_krum))
+        return peak_share(self.cf_ref, self.cf, self.c_par, self.gain, self.c_in, self.pulse(i_krum))
+
+    def rise_time(self, i_krum):
+        return self.pulse(i_krum).rise()
 
     def return_time(self, i_krum):
         gm10 = self.gm10(i_krum)
         gm12 = gm10 * self.gm12_ratio
-        excursion = self.charge / self.cf_ref * self.peak(i_krum)
-        swing = 2 * self.slope * thermal_voltage(self.temp_c)
         undershoot = slow_loop_undershoot(self.feedback(), gm10, gm12, self.cg13)
-        tau_1, tau_2 = loop_poles(self.tau_r(), self.tau_f(i_krum))
-        return return_time(tau_1, tau_2, excursion, swing, undershoot, self.cg13 / gm12)
+        return return_time(self.pulse(i_krum), undershoot, self.cg13 / gm12)
 
 
 def _edge(function, limit, low, high, falling):

@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -51,3 +52,22 @@ def kit_header(title, corner="tt", temp=27, vdd=1.8):
     assert pdk, "PDK_ROOT is not set"
     return (f"{title}\n.lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {corner}\n"
             f".temp {temp}\n.param vdd={vdd}\n")
+
+
+def without_home():
+    return {key: value for key, value in os.environ.items() if key != "HOME"}
+
+
+def patched_package(tmp_path, fault):
+    """Environment that imports a copy of the package with a planted fault applied."""
+    assert shutil.which("patch"), "patch is not on PATH"
+    copy = tmp_path / "package"
+    shutil.copytree(ROOT / "cobsizer", copy / "cobsizer", ignore=shutil.ignore_patterns("__pycache__"))
+    result = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(ROOT / "tests/faults" / fault)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    env = {**without_home(), "PYTHONPATH": str(copy)}
+    origin = subprocess.run([sys.executable, "-c", "import cobsizer; print(cobsizer.__file__)"],
+                            capture_output=True, text=True, env=env, cwd=tmp_path)
+    assert origin.stdout.strip() == str(copy / "cobsizer/__init__.py")
+    return env

@@ -54,13 +54,6 @@ def test_cascode_gain_by_hand():
     assert eq.dominant_pole(hand, 200e-6, 60e-15) == pytest.approx(200e-6 / (2 * math.pi * 60e-15) / hand)
 
 
-def test_decay_reaches_ln20_for_a_small_excursion_and_slews_for_a_large_one():
-    assert eq.decay_time(100e-9, 1e-6, 0.075) == pytest.approx(100e-9 * math.log(20), rel=1e-6)
-    # far beyond the swing the pair slews at Ikrum/2 out of Cf, and τf = 2·swing·Cf/Ikrum, so
-    # the fall from v0 to 0.05·v0 takes 0.95·v0·Cf/(Ikrum/2) = 0.95·τf·v0/swing
-    assert eq.decay_time(100e-9, 1.0, 0.075) == pytest.approx(0.95 * 100e-9 / 0.075, rel=0.05)
-
-
 def test_mim_capacitor_of_the_kit():
     # 2.086 um square at tt: ca = 2.0 fF/um², dw = 0.15 um
     assert eq.mim_capacitance(2.086, 2.086, 2.0e-15, 0.15) == pytest.approx(2.0e-15 * 2.236 ** 2)
@@ -202,7 +195,7 @@ def window(*args):
 def test_window_command_prints_both_edges():
     result = window("tests/cases/window_core.toml")
     assert result.returncode == 0, result.stderr
-    assert "Ikrum window 7.46 to 30.15 nA" in result.stdout
+    assert "Ikrum window 6.65 to 32.36 nA" in result.stdout
     assert "ss_rchigh_1v62_125" in result.stdout and "ss_rclow_1v62_m40" in result.stdout
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benchrun import kit_header, run_deck
+from benchrun import kit_header, patched_package, run_deck, without_home
 from cobsizer.kit import KitError
 from cobsizer.lookup import Tables, rising_run, vgs_at_gm_id
 from cobsizer.tables import DEVICES, TableError, check_grid, check_temperature, is_current, read_header, read_raw
@@ -27,25 +27,6 @@ def one_line_error(result, text):
     assert result.returncode != 0, result.stdout
     lines = result.stderr.strip().splitlines()
     assert len(lines) == 1 and text in lines[0], result.stderr
-
-
-def without_home():
-    return {key: value for key, value in os.environ.items() if key != "HOME"}
-
-
-def patched_package(tmp_path, fault):
-    """Environment that imports a copy of the package with a planted fault applied."""
-    assert shutil.which("patch"), "patch is not on PATH"
-    copy = tmp_path / "package"
-    shutil.copytree(ROOT / "cobsizer", copy / "cobsizer", ignore=shutil.ignore_patterns("__pycache__"))
-    result = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(ROOT / "tests/faults" / fault)],
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    env = {**without_home(), "PYTHONPATH": str(copy)}
-    origin = subprocess.run([sys.executable, "-c", "import cobsizer; print(cobsizer.__file__)"],
-                            capture_output=True, text=True, env=env, cwd=tmp_path)
-    assert origin.stdout.strip() == str(copy / "cobsizer/__init__.py")
-    return env
 
 
 def op_figures(deck_body, corner, temp, folder):
