@@ -320,8 +320,6 @@ def deck(process, corners, netlist, bias, printed, root):
 Vdd vdd 0 1.8
 Ib 0 ibias dc {bias['ibias']:g}
 Ik 0 ikrum dc {bias['ikrum']:g}
-Cdet in 0 150f
-Cload out 0 50f
 Xdut in out vdd 0 ikrum ibias {CELL}
 .control
 {steps}

@@ -2,15 +2,19 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from benchrun import kit_header, run_deck
 from cobsizer import equations as eq
+from cobsizer.lookup import Tables
 from cobsizer.spice import parse_subckt
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "designs/csa/csa.spice"
 QUANTITIES = ("id", "gm", "gds", "cgg", "cdd", "css")
+PAIR = ("M10A", "M10B", "M11A", "M11B", "M15", "M16", "M12")
+GENERATOR = re.compile(r"^onoise_total\.m\.xdut\.x(\w+)\.m\w+(\.id)? = (\S+)$", re.M)
 
 SOURCES = """Vdd vdd 0 {vdd}
 Ib 0 ibias dc 0.5u
@@ -39,9 +43,13 @@ def schematic(tmp_path_factory):
     for name, quantity, value in re.findall(r"@m\.xdut\.x(\w+)\.\S+\[(\w+)\] = (\S+)", result.stdout):
         op.setdefault(name.upper(), {})[quantity] = abs(float(value))
     # the Krummenacher pair is drawn as two halves each; the equations see the whole device
+    for device in devices:
+        if device.name.upper() in op:
+            op[device.name.upper()].update(w=device.params["w"], l=device.params["l"])
     for whole in ("M10", "M11"):
         halves = [op.pop(whole + half) for half in ("A", "B")]
         op[whole] = {quantity: sum(h[quantity] for h in halves) for quantity in halves[0]}
+        op[whole]["l"] = halves[0]["l"]
     assert "M1" in op and "M10" in op, result.stdout[-800:]
     figures = {}
     for bench in ("step", "loop", "noise"):
@@ -66,6 +74,26 @@ def core_at_tt(op):
     return corner, gain, c_in, c_out
 
 
+def drain_noise(op, name, device):
+    """Drain-current noise density of a device of the schematic at its operating point, from the
+    noise tables at tt and 27 °C, as a function of the frequency."""
+    at = op[name]
+    sid = Tables(ROOT / "build/tables").noise(device, "tt", 27, at["l"], at["id"] / at["w"])
+    frequencies = sorted(sid)
+    logs, values = np.log(frequencies), np.log([sid[frequency] for frequency in frequencies])
+    return lambda f: at["w"] * np.exp(np.interp(np.log(f), logs, values))
+
+
+def pair_density(op, corner):
+    krum = {name: drain_noise(op, name, "pfet" if name == "M12" else "nfet") for name in ("M10", "M11", "M15", "M16", "M12")}
+    return lambda f: eq.pair_noise_density(f, (krum["M10"](f), krum["M11"](f)), krum["M16"](f) + krum["M15"](f),
+                                           krum["M12"](f), corner.tau_ks(10e-9))
+
+
+def small_signal_pulse(corner):
+    return eq.Pulse(corner.tau_r(), corner.tau_f(10e-9), corner.tau_ks(10e-9))
+
+
 def report(name, equation, simulation):
     print(f"{name}: equation {equation:.4g}, simulation {simulation:.4g}, "
           f"deviation {100 * (equation / simulation - 1):+.1f} %")
@@ -78,9 +106,6 @@ def test_core_gain_against_the_loop_testbench(schematic):
     assert 20 * math.log10(gain) == pytest.approx(figures["gain_db"], abs=1.5)
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: the fold pole from gm3 and the device "
-                   "capacitances of M1, M2 and M3 leaves the unity-gain frequency 30 % above the loop "
-                   "testbench's at tt; the fold node carries more than those three devices give")
 def test_gain_bandwidth_against_the_loop_testbench(schematic):
     op, figures = schematic
     corner, gain, _, c_out = core_at_tt(op)
@@ -98,10 +123,9 @@ def test_gain_bandwidth_against_the_loop_testbench(schematic):
 def test_rise_time_against_the_step_testbench(schematic):
     op, figures = schematic
     corner, _, _, _ = core_at_tt(op)
-    tau_1, tau_2 = eq.loop_poles(corner.tau_r(), corner.tau_f(10e-9))
-    rise = eq.rise_time_10_90(tau_1, tau_2)
+    rise = corner.rise_time(10e-9)
     report("rise ns", rise * 1e9, figures["rise_ns"])
-    assert rise * 1e9 == pytest.approx(figures["rise_ns"], rel=0.3)
+    assert rise * 1e9 == pytest.approx(figures["rise_ns"], rel=0.2)
 
 
 def test_return_time_against_the_step_testbench(schematic):
@@ -109,25 +133,54 @@ def test_return_time_against_the_step_testbench(schematic):
     corner, _, _, _ = core_at_tt(op)
     back = corner.return_time(10e-9)
     report("return ns", back * 1e9, figures["return_ns"])
-    assert back * 1e9 == pytest.approx(figures["return_ns"], rel=0.25)
+    assert back * 1e9 == pytest.approx(figures["return_ns"], rel=0.1)
 
 
 def test_peak_against_the_step_testbench(schematic):
     op, figures = schematic
     corner, _, _, _ = core_at_tt(op)
     report("peak %", 100 * corner.peak(10e-9), figures["peak_pct"])
-    assert 100 * corner.peak(10e-9) == pytest.approx(figures["peak_pct"], abs=5)
+    assert 100 * corner.peak(10e-9) == pytest.approx(figures["peak_pct"], abs=2)
 
 
 def test_enc_against_the_noise_testbench(schematic):
     op, figures = schematic
     corner, _, c_in, _ = core_at_tt(op)
-    m1 = op["M1"]
-    # series: M1 with the fold source M2 and the sink M4 referred to its gate, γ = 0.8 as in the
-    # hand sizing note; parallel: shot noise of M10, M12 and a quarter of the tail M16
-    density = eq.channel_noise(m1["gm"], 27, gamma=0.8) * (1 + op["M2"]["gm"] / m1["gm"] + op["M4"]["gm"] / m1["gm"])
-    series = eq.enc_series(density, c_in + corner.cf, 50e-9)
-    parallel = eq.enc_parallel(op["M10"]["id"] + op["M12"]["id"] + op["M16"]["id"] / 4, 50e-9)
-    total = eq.enc_total(series, parallel)
-    report("ENC e- without 1/f", total, figures["enc_e"])
-    assert total == pytest.approx(figures["enc_e"], rel=0.3)
+    # series: M1, M2 and M4, with M5's noise copied three times into M4, referred to M1's gate;
+    # parallel: the pair, its tail with M15 and M12; every density from the noise tables
+    drain = {name: drain_noise(op, name, "pfet" if name == "M2" else "nfet") for name in ("M1", "M2", "M4", "M5")}
+    copy = (op["M4"]["w"] / op["M5"]["w"]) ** 2
+    series = eq.series_density(lambda f: (drain["M1"](f) + drain["M2"](f) + drain["M4"](f) + copy * drain["M5"](f))
+                               / op["M1"]["gm"] ** 2, c_in + corner.cf)
+    parallel = pair_density(op, corner)
+    total = eq.enc_loop(small_signal_pulse(corner), lambda f: series(f) + parallel(f), 50e-9)
+    report("ENC e-", total, figures["enc_e"])
+    assert total == pytest.approx(figures["enc_e"], rel=0.1)
+
+
+def test_pair_noise_against_the_noise_testbench(schematic, tmp_path):
+    op, _ = schematic
+    corner, _, _, _ = core_at_tt(op)
+    equation = eq.enc_loop(small_signal_pulse(corner), pair_density(op, corner), 50e-9)
+
+    # NOISE RUN WITH A SUMMARY PER GENERATOR
+    # A summary interval of one point makes ngspice keep each generator's integrated output
+    # noise in noise2, as onoise_total.<instance>.<model> for the whole device and with a suffix
+    # (.id, .1overf, .rd ...) for each of its sources.
+    title, _, body = (ROOT / "benches/csa/noise.sp").read_text().partition("\n")
+    body, count = re.subn(r"^(noise .*)$", r"\1 1\nsetplot noise2\nprint all", body, flags=re.M)
+    assert count == 1, "the noise testbench has no single noise line"
+    result, printed = run_deck(kit_header(title) + f".include {NETLIST}\n" + body, tmp_path / "noise")
+    assert "enc_e" in printed, result.stdout[-800:]
+    channel, whole = {}, {}
+    for name, source, value in GENERATOR.findall(result.stdout):
+        (channel if source else whole)[name.upper()] = float(value)
+    assert set(PAIR) <= set(channel) and set(PAIR) <= set(whole), result.stdout[-800:]
+
+    # electrons per volt of the bench's integrated noise
+    electrons = printed["enc_e"] / (printed["vnoise_uv"] * 1e-6)
+    simulated = electrons * math.sqrt(sum(channel[name] ** 2 for name in PAIR))
+    devices = electrons * math.sqrt(sum(whole[name] ** 2 for name in PAIR))
+    report("pair and M12 ENC e-, channel noise", equation, simulated)
+    report("pair and M12 ENC e-, whole devices", equation, devices)
+    assert equation == pytest.approx(simulated, rel=0.1)

@@ -51,25 +51,48 @@ def test_a_row_without_a_prediction_fails():
 
 # CHECKS
 
-def result_with(ikrum, returns):
-    return {"choices": {"bias": {"ikrum": ikrum}}, "predictions": {f"c{i}": {"return_time": value}
-                                                                   for i, value in enumerate(returns)}}
+def result_with(bandgap, returns, least=0.05):
+    return {"window": bandgap, "worst": {"margin": least, "row": "power", "corner": "ff_rchigh_1v98_125"},
+            "predictions": {f"c{i}": {"return_time": value} for i, value in enumerate(returns)}}
 
 
-def test_ikrum_just_outside_the_window_fails():
-    window = {"low": 8e-9, "high": 40e-9}
-    csa.checks(result_with(8.01e-9, [500.0]), window)
+def test_bandgap_window_just_outside_the_equations_window_fails():
+    window = {"low": 7e-9, "high": 14e-9}
+    csa.checks(result_with((7.0e-9, 14.0e-9), [500.0]), window)
     with pytest.raises(csa.SizingError, match="outside the window"):
-        csa.checks(result_with(7.99e-9, [500.0]), window)
+        csa.checks(result_with((6.99e-9, 14.0e-9), [500.0]), window)
     with pytest.raises(csa.SizingError, match="outside the window"):
-        csa.checks(result_with(40.01e-9, [500.0]), window)
+        csa.checks(result_with((7.0e-9, 14.01e-9), [500.0]), window)
 
 
 def test_a_return_too_short_for_the_tenfold_cut_fails():
-    window = {"low": 8e-9, "high": 40e-9}
-    assert csa.checks(result_with(10e-9, [90.0, 101.0]), window) == 101.0
+    window = {"low": 6e-9, "high": 40e-9}
+    assert csa.checks(result_with((7e-9, 14e-9), [90.0, 101.0]), window) == 101.0
     with pytest.raises(csa.SizingError, match="tenfold"):
-        csa.checks(result_with(10e-9, [90.0, 99.0]), window)
+        csa.checks(result_with((7e-9, 14e-9), [90.0, 99.0]), window)
+
+
+def test_a_negative_least_margin_fails_with_its_row_and_corner():
+    window = {"low": 6e-9, "high": 40e-9}
+    csa.checks(result_with((7e-9, 14e-9), [500.0], least=0.0), window)
+    with pytest.raises(csa.SizingError, match="misses power at ff_rchigh_1v98_125 by a margin of -0.001"):
+        csa.checks(result_with((7e-9, 14e-9), [500.0], least=-0.001), window)
+
+
+@pytest.mark.parametrize("values, words", [
+    ({"return_time_ikrum_window": ["7n", "14n"], "peak_output_ikrum_window": ["7n", "14n"],
+      "enc_ikrum_window": "14n"}, None),
+    ({"return_time_ikrum_window": ["7n", "14x"], "peak_output_ikrum_window": ["7n"], "enc_ikrum_window": "14n"},
+     "not at SPICE currents"),
+    ({"return_time_ikrum_window": ["7n"], "peak_output_ikrum_window": ["14n"]}, "no row enc_ikrum_window"),
+])
+def test_window_ends_come_from_the_rows(values, words):
+    rows = {name: {"at": {"ik": value}} for name, value in values.items()}
+    if words is None:
+        assert csa.window_ends(rows, "case") == pytest.approx((7e-9, 14e-9))
+    else:
+        with pytest.raises(csa.SizingError, match=words):
+            csa.window_ends(rows, "case")
 
 
 # COMMAND
@@ -86,6 +109,21 @@ def test_bad_inputs_fail_with_one_line(tmp_path, args, words):
     assert words in result.stderr
     assert len(result.stderr.strip().splitlines()) == 1
     assert not (tmp_path / "sizing.json").exists()
+
+
+def test_an_unreachable_row_exits_non_zero_and_keeps_the_sizing(tmp_path):
+    # a power margin of 90 % leaves 3 uW, which no design reaches
+    choices = (ROOT / "designs/csa/choices.toml").read_text()
+    choices = re.sub(r"^power = .*$", "power = 0.9", choices, flags=re.M)
+    choices = re.sub(r"^input_lengths = .*$", "input_lengths = [0.35]", choices, flags=re.M)
+    choices = re.sub(r"^fold_fingers = .*$", "fold_fingers = [12]", choices, flags=re.M)
+    (tmp_path / "choices.toml").write_text(choices)
+    shutil.copy(SIZING, tmp_path / "sizing.json")
+    result = size("csa", "--choices", str(tmp_path / "choices.toml"), "--out", str(tmp_path / "sizing.json"))
+    assert result.returncode != 0
+    assert re.search(r"misses power at \w+ by a margin of -0\.\d+", result.stderr), result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert (tmp_path / "sizing.json").read_bytes() == SIZING.read_bytes()
 
 
 def test_missing_tables_fail_with_one_line(tmp_path):
@@ -155,9 +193,6 @@ def window():
     return json.loads(SIZING.read_text())["window"]
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: the tables' 5 um pair and the decay equation put the "
-                   "return time 26 % long, so the predicted low edge sits above the simulated one and the "
-                   "return at -20 % stays just inside 1000 ns (997 ns at ff_rchigh_1v62_125)")
 def test_return_row_changes_sides_at_the_low_edge():
     edge = window()
     inside = step_at(edge["low_corner"], 1.2 * edge["low"])

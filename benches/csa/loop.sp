@@ -1,9 +1,9 @@
 * csa open-loop gain by loop probe, rendered by cobsizer render
-.param ib=0.5u ik=10n cload=50f
+.param ib=0.5u ik=10n cdet=150f cload=50f
 Vdd vdd 0 {vdd}
 Ib 0 ibias dc {ib}
 Ik 0 ikrum dc {ik}
-Cdet in 0 150f
+Cdet in 0 {cdet}
 Cload out 0 {cload}
 Iprobe 0 in dc 0 ac 1
 Xdut in out vdd 0 ikrum ibias csa

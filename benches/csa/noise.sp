@@ -1,9 +1,9 @@
-* csa equivalent noise charge with 50 ns cr-rc weighting, rendered by cobsizer render
-.param q=0.25f ib=0.5u ik=10n tau=50n cload=50f
+* csa equivalent noise charge with 50ns cr-rc weighting, rendered by cobsizer render
+.param q=0.25f ib=0.5u ik=10n tau=50n cdet=150f cload=50f
 Vdd vdd 0 {vdd}
 Ib 0 ibias dc {ib}
 Ik 0 ikrum dc {ik}
-Cdet in 0 150f
+Cdet in 0 {cdet}
 Cload out 0 {cload}
 Iinj 0 in dc 0 ac 1 pulse(0 {q/0.9n} 20n 0.1n 0.1n 0.8n)
 Xdut in out vdd 0 ikrum ibias csa
@@ -24,7 +24,10 @@ set vn = "$&vnoise"
 tran 0.05n 1u 0 0.5n
 let pk = vecmax(abs(v(sh) - v(sh)[0]))
 let vnoise_uv = $vn*1e6
-let enc_e = $vn/(pk/(0.25f/1.602176634e-19))
+* The charge is written here as well as in q, because a control block cannot read a .param
+* and the measure tests run this block on circuits of their own.
+let charge = 0.25f
+let enc_e = $vn/(pk/(charge/1.602176634e-19))
 print vnoise_uv enc_e
 .endc
 .end

@@ -1,9 +1,9 @@
-* csa step response to 0.25 fc of holes, rendered by cobsizer render
-.param q=0.25f ib=0.5u ik=10n tinj=20n cload=50f
+* csa step response to 0.25fC of holes, rendered by cobsizer render
+.param q=0.25f ib=0.5u ik=10n tinj=20n cdet=150f cload=50f
 Vdd vdd 0 {vdd}
 Ib 0 ibias dc {ib}
 Ik 0 ikrum dc {ik}
-Cdet in 0 150f
+Cdet in 0 {cdet}
 Cload out 0 {cload}
 Iinj 0 in dc 0 pulse(0 {q/0.9n} {tinj} 0.1n 0.1n 0.8n)
 Xdut in out vdd 0 ikrum ibias csa
@@ -29,8 +29,11 @@ set cref = "$&cref_ff"
 tran 0.02n 3u 0 0.25n
 let excursion = abs(v(out) - $baseline)
 let peak = vecmax(excursion)
-let peak_pct = 100*peak/(0.25f/($cref*1f))
-let peak_nominal_pct = 100*peak/25m
+* The charge is written here as well as in q, because a control block cannot read a .param
+* and the measure tests run this block on circuits of their own.
+let charge = 0.25f
+let peak_pct = 100*peak/(charge/($cref*1f))
+let peak_nominal_pct = 100*peak/(charge/10f)
 let level10 = 0.1*peak
 let level90 = 0.9*peak
 meas tran t10 when excursion=$&level10 rise=1

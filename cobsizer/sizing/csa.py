@@ -7,6 +7,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+import numpy as np
 from scipy import optimize
 
 from .. import equations as eq
@@ -64,6 +65,30 @@ def rows_of(limits, path):
     if not rows:
         raise SizingError(f"{path} has no binding [[spec]] row")
     return rows
+
+
+def window_ends(rows, path):
+    """Lowest and highest Ikrum of the rows that hold the CSA over the bandgap's window."""
+    ends = []
+    for name in ("return_time_ikrum_window", "peak_output_ikrum_window", "enc_ikrum_window"):
+        if name not in rows:
+            raise SizingError(f"{path} has no row {name}")
+        values = rows[name].get("at", {}).get("ik")
+        values = values if isinstance(values, list) else [values]
+        try:
+            ends += [spice_number(value) for value in values]
+        except (TypeError, ValueError):
+            raise SizingError(f"{path}: row {name} holds Ikrum at {values!r}, not at SPICE currents") from None
+    return min(ends), max(ends)
+
+
+def spice_number(text):
+    """A SPICE value such as 7n or 14n."""
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        raise ValueError(text)
+    scale = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    return float(match.group(1)) * scale[match.group(2)]
 
 
 def digest(path):
@@ -247,23 +272,30 @@ def fixed_design(choices, tables):
     return d
 
 
-def with_core(fixed, choices, tables, fold_tt, fingers, length, gm_id):
-    """The design with M2 as FINGERS of M7 and M1 at LENGTH and GM_ID at the sizing point."""
+def with_core(fixed, fingers, length, finger_w, input_fingers):
+    """The design with M2 as FINGERS of M7 and M1 as INPUT_FINGERS of FINGER_W at LENGTH."""
     d = dict(fixed)
     unit = fixed["M7"]
     d["M2"] = {"model": "pfet_01v8", "w": round(unit["w"] * fingers, 6), "l": unit["l"], "nf": fingers}
+    d["M1"] = {"model": "nfet_01v8", "w": round(input_fingers * finger_w, 6), "l": length, "nf": input_fingers}
+    return d
+
+
+def input_fingers(fixed, choices, tables, fold_tt, fingers, length):
+    """M1's finger counts that the gm/ID range of the choices allows at the sizing point, where
+    M1 carries what M2's fingers give less what M4 sinks."""
     finger_w = choices["device"]["M1"]["finger_w"]
-    d["M1"] = {"model": "nfet_01v8", "w": finger_w, "l": length, "nf": 1}
-    # the current of M1 at tt follows M2's fingers, so the width follows gm/ID
+    d = with_core(fixed, fingers, length, finger_w, 1)
     tt = {"name": SIZING_POINT, "process": "tt", "temp": 27.0, "vdd": 1.8}
     bias = Bias(tables, choices, d, tt).solve()
+    unit = fixed["M7"]
     i2 = d["M2"]["w"] * tables.point("pfet", "tt", 27, unit["l"], 1.8 - fold_tt, 0.0, vgs=bias.vsg7)["id_w"]
     i1 = i2 - bias.i3
-    density = tables.point("nfet", "tt", 27, length, fold_tt, 0.0, gm_id=gm_id)["id_w"]
-    width = i1 / density
-    nf = max(1, round(width / finger_w))
-    d["M1"] = {"model": "nfet_01v8", "w": round(nf * finger_w, 6), "l": length, "nf": nf}
-    return d
+    counts = []
+    for gm_id in choices["search"]["input_gm_id"]:
+        density = tables.point("nfet", "tt", 27, length, fold_tt, 0.0, gm_id=gm_id)["id_w"]
+        counts.append(max(1, round(i1 / density / finger_w)))
+    return range(min(counts), max(counts) + 1)
 
 
 # PREDICTIONS
@@ -273,10 +305,12 @@ def mim_at(choices, cap):
     return eq.mim_capacitance(choices["feedback"]["cf_w"], choices["feedback"]["cf_l"], ca, dw)
 
 
-def predict(design, choices, tables, corner, hvt, solved=None):
+def predict(design, choices, tables, corner, hvt, window, solved=None):
     """Every binding row's figure at one corner, the devices' points and the core's figures.
 
-    SOLVED is the corner's bias of the fixed devices, which the search does not change.
+    WINDOW holds the lowest and highest Ikrum that the bandgap may feed and the peak row that
+    picks the worse of its ends. SOLVED is the corner's bias of the fixed devices, which the
+    search does not change.
     """
     if solved is None:
         solved = Bias(tables, choices, design, corner).solve()
@@ -296,50 +330,66 @@ def predict(design, choices, tables, corner, hvt, solved=None):
                    c_ks=f("M10", "cgs") + f("M11", "cgs") + f("M16", "cdd") + wiring["c_ks"], gain=gain,
                    slope=i10 / (gm10 * ut), temp_c=corner["temp"], cg13=hvt["cg13"],
                    gm12_ratio=f("M12", "gm") / gm10)
-    ikrum = b["ikrum"]
     # the tail's mirror sets the pair's current, so Ikrum in the equations is what M16 carries
-    scale = bias.i16 / ikrum
+    scale = bias.i16 / b["ikrum"]
     rows = {}
     heavy, light = max(load["cload"]), min(load["cload"])
     core = eq.Corner(corner["name"], c_out=heavy + c_out_wire, charge=load["charge"], **figures)
-    tau_1, tau_2 = eq.loop_poles(core.tau_r(), core.tau_f(bias.i16))
+    c_total = c_in + cf
     rows["open_loop_gain"] = 20 * math.log10(gain)
     rows["peak_output"] = 100 * core.peak(bias.i16)
-    rows["rise_time"] = 1e9 * eq.rise_time_10_90(tau_1, tau_2)
+    rows["rise_time"] = 1e9 * core.rise_time(bias.i16)
     rows["return_time"] = 1e9 * core.return_time(bias.i16)
     rows["peak_output_mismatch"] = rows["peak_output"]
     rows["return_time_mismatch"] = rows["return_time"]
-    rows["return_time_ikrum_low"] = 1e9 * core.return_time(b["ikrum_low"] * scale)
-    rows["peak_output_ikrum_high"] = 100 * core.peak(b["ikrum_high"] * scale)
+    rows["enc"] = enc(bias, tables, corner, c_total, load["shaper_tau"], core.pulse(bias.i16), 1.0)
+    # the bandgap's window, each row at the end that bounds it
+    low, high = window["ikrum"]
+    rows["return_time_ikrum_window"] = 1e9 * max(core.return_time(low * scale), core.return_time(high * scale))
+    rows["peak_output_ikrum_window"] = min((100 * core.peak(end * scale) for end in (low, high)),
+                                           key=lambda value: margin(value, window["peak"], 0.0))
+    rows["enc_ikrum_window"] = enc(bias, tables, corner, c_total, load["shaper_tau"], core.pulse(high * scale),
+                                   high / b["ikrum"])
     light_core = eq.Corner(corner["name"], c_out=light + c_out_wire, charge=load["charge"], **figures)
     rows["peak_output_light_load"] = 100 * light_core.peak(bias.i16)
-    rows["power"] = 1e6 * corner["vdd"] * (bias.i2 + bias.i6 + bias.i8 + b["ibias"] + 3 * ikrum)
-    rows["enc"] = enc(bias, tables, corner, c_in + cf, load["shaper_tau"])
+    # vdd carries the ikrum source's current, and M12 and M14 carry the tail's between them
+    rows["power"] = 1e6 * corner["vdd"] * (bias.i2 + bias.i6 + bias.i8 + b["ibias"] + b["ikrum"] + bias.i16)
     rows["supply_rejection"] = supply_rejection(bias, choices, gm1, c_in, cf, [heavy + c_out_wire, light + c_out_wire])
     return rows, bias, core
 
 
-def enc(bias, tables, corner, c_total, tau):
-    """CR-RC ENC of M1, M2 and M4 referred to M1's gate, and the shot noise of the input's
-    currents. The drain-current noise comes from the noise table (VDS 0.9 V, VSB 0)."""
+def noise_of(bias, tables, corner, name, device, current):
+    """Drain-current noise density of a device in A²/Hz at CURRENT, a function of the frequency
+    interpolated on the noise table's frequencies (VDS 0.9 V, VSB 0)."""
+    size = bias.design[name]
+    sid = tables.noise(device, corner["process"], corner["temp"], size["l"], current / size["w"])
+    frequencies = sorted(sid)
+    logs = np.log(frequencies)
+    values = np.log([sid[frequency] for frequency in frequencies])
+    return lambda f: size["w"] * np.exp(np.interp(np.log(f), logs, values))
+
+
+def enc(bias, tables, corner, c_total, tau, pulse, ikrum_ratio):
+    """ENC through the loop's pulse and the CR-RC shaper, every density from the noise tables,
+    1/f included. The series part holds M1, M2 and M4 with M5's noise copied into M4, referred to
+    M1's gate; the parallel part holds the pair, its tail with M15's noise copied into it, and
+    M12, their currents IKRUM_RATIO times the nominal."""
     gm1 = bias.figure("M1", "gm")
-    white = 0.0
-    flicker = 0.0
-    for name, device in (("M1", "nfet"), ("M2", "pfet"), ("M4", "nfet")):
-        size = bias.design[name]
-        density = bias.figure(name, "id") / size["w"]
-        sid = tables.noise(device, corner["process"], corner["temp"], size["l"], density)
-        frequencies = sorted(sid)
-        floor = sid[frequencies[-3]] * size["w"]
-        white += floor / gm1 ** 2
-        if name == "M1":
-            low = frequencies[0]
-            flicker += max(sid[low] * size["w"] - floor, 0.0) * low / gm1 ** 2
-    parts = [eq.enc_series(white, c_total, tau),
-             eq.enc_parallel(bias.figure("M10", "id") + bias.i12 + bias.i16 / 4, tau)]
-    if flicker > 0:
-        parts.append(eq.enc_flicker(flicker, c_total))
-    return eq.enc_total(*parts)
+    d = bias.design
+    drain = {name: noise_of(bias, tables, corner, name, device, bias.figure(name, "id"))
+             for name, device in (("M1", "nfet"), ("M2", "pfet"), ("M4", "nfet"), ("M5", "nfet"))}
+    copy = (d["M4"]["w"] / d["M5"]["w"]) ** 2
+    series = eq.series_density(lambda f: (drain["M1"](f) + drain["M2"](f) + drain["M4"](f) + copy * drain["M5"](f))
+                               / gm1 ** 2, c_total)
+    krum = {name: noise_of(bias, tables, corner, name, device, ikrum_ratio * bias.figure(name, "id"))
+            for name, device in (("M10", "nfet"), ("M11", "nfet"), ("M15", "nfet"), ("M16", "nfet"), ("M12", "pfet"))}
+    tau_ks = pulse.tau_ks
+
+    def parallel(f):
+        return eq.pair_noise_density(f, (krum["M10"](f), krum["M11"](f)), krum["M16"](f) + krum["M15"](f),
+                                     krum["M12"](f), tau_ks)
+
+    return eq.enc_loop(pulse, lambda f: series(f) + parallel(f), tau)
 
 
 def supply_rejection(bias, choices, gm1, c_in, cf, c_outs, frequency=10e6):
@@ -413,8 +463,9 @@ def size_csa(limits_path, choices_path, tables, folder, jobs=1, config_path=None
         rows.update({spec["name"]: spec for spec in extra if not spec.get("stretch")})
     try:
         fixed = fixed_design(choices, tables)
-        first = with_core(fixed, choices, tables, 1.0, choices["search"]["fold_fingers"][0],
-                          choices["search"]["input_lengths"][0], sum(choices["search"]["input_gm_id"]) / 2)
+        finger_w = choices["device"]["M1"]["finger_w"]
+        first = with_core(fixed, choices["search"]["fold_fingers"][0], choices["search"]["input_lengths"][0],
+                          finger_w, 1)
         biases = {c["name"]: Bias(tables, choices, first, c).solve() for c in corners}
         solved = {c["name"]: Bias(tables, choices, fixed, c).solve() for c in corners}
     except (KeyError, TypeError) as error:
@@ -434,38 +485,42 @@ def size_csa(limits_path, choices_path, tables, folder, jobs=1, config_path=None
         for point in hvt.values():
             point["cg13"] *= fingers13 / m13["nf"]
 
+    window = {"ikrum": window_ends(rows, limits_path), "peak": rows["peak_output_ikrum_window"]}
+
     def evaluate(design):
         predictions, points, cores = {}, {}, {}
         for corner in corners:
             name = corner["name"]
             predictions[name], points[name], cores[name] = predict(design, choices, tables, corner, hvt[name],
-                                                                   solved[name])
+                                                                   window, solved[name])
         return predictions, points, cores
 
+    # every input length, fold finger count and input finger count, because the rows move in
+    # steps with M1's fingers and a search on a continuous gm/ID stalls on those steps
     search = choices["search"]
-    low, high = search["input_gm_id"]
+    fold = hvt[SIZING_POINT]["fold"]
     tried = []
     for length in search["input_lengths"]:
         for fingers in search["fold_fingers"]:
-            def objective(gm_id):
+            for count in input_fingers(fixed, choices, tables, fold, fingers, length):
                 try:
-                    design = with_core(fixed, choices, tables, hvt[SIZING_POINT]["fold"], fingers, length, gm_id)
-                    return -score(evaluate(design)[0], rows, choices)
+                    found = score(evaluate(with_core(fixed, fingers, length, finger_w, count))[0], rows, choices)
                 except (TableError, eq.EquationError, SizingError):
-                    return 1.0
-            found = optimize.minimize_scalar(objective, bounds=(low, high), method="bounded",
-                                             options={"maxiter": search["iterations"], "xatol": 0.05})
-            tried.append((found.fun, length, fingers, float(found.x)))
-    best, length, fingers, gm_id = min(tried)
-    if best >= 1.0:
-        raise SizingError("no input length and fold finger count gives a design the tables can predict")
-    design = with_core(fixed, choices, tables, hvt[SIZING_POINT]["fold"], fingers, length, gm_id)
+                    continue
+                tried.append((-found, length, fingers, count))
+    if not tried:
+        raise SizingError("no input length and finger count gives a design the tables can predict")
+    _, length, fingers, count = min(tried)
+    design = with_core(fixed, fingers, length, finger_w, count)
     predictions, points, cores = evaluate(design)
     least, row, where = worst(predictions, rows, choices)
     return {"design": design, "predictions": predictions, "points": points, "cores": cores, "hvt": hvt,
+            "window": window["ikrum"],
             "choices": choices, "corners": corners, "rows": rows,
-            "worst": {"margin": least, "row": row, "corner": where}, "search": {"length": length, "fingers": fingers,
-                                                                                 "gm_id": gm_id, "tried": len(tried)}}
+            "worst": {"margin": least, "row": row, "corner": where},
+            "search": {"length": length, "fingers": fingers, "input_fingers": count,
+                       "gm_id": points[SIZING_POINT].figure("M1", "gm") / points[SIZING_POINT].figure("M1", "id"),
+                       "tried": len(tried)}}
 
 
 # CHECKS AND OUTPUT
@@ -485,12 +540,17 @@ def window_of(result):
 
 
 def checks(result, window):
-    """What the sizing must hold besides the rows: Ikrum in its window, and a return time long
+    """What the sizing must hold besides the rows: the least margin not below zero, the
+    bandgap's whole Ikrum window inside the one that the equations give, and a return time long
     enough somewhere that a tenfold cut of the tail fails the return row."""
-    ikrum = result["choices"]["bias"]["ikrum"]
-    if not window["low"] <= ikrum <= window["high"]:
-        raise SizingError(f"Ikrum {ikrum * 1e9:g} nA is outside the window {window['low'] * 1e9:.2f} to "
-                          f"{window['high'] * 1e9:.2f} nA")
+    least = result["worst"]
+    if least["margin"] < 0:
+        raise SizingError(f"the best design misses {least['row']} at {least['corner']} by a margin of "
+                          f"{least['margin']:.3f}")
+    low, high = result["window"]
+    if not window["low"] <= low or not high <= window["high"]:
+        raise SizingError(f"the bandgap's Ikrum of {low * 1e9:g} to {high * 1e9:g} nA is outside the window "
+                          f"{window['low'] * 1e9:.2f} to {window['high'] * 1e9:.2f} nA")
     longest = max(figures["return_time"] for figures in result["predictions"].values())
     if longest <= 100:
         raise SizingError(f"the longest predicted return time is {longest:.0f} ns, so a tenfold cut of the "
@@ -553,9 +613,10 @@ def sizing_record(result, window, inputs):
         "inputs": inputs,
         "bias": {"ibias": result["choices"]["bias"]["ibias"], "ikrum": result["choices"]["bias"]["ikrum"],
                  "m1": tt.i1, "m2": tt.i2, "m3": tt.i3, "m6": tt.i6, "m8": tt.i8, "m16": tt.i16},
+        "load": {key: result["choices"]["load"][key] for key in ("cdet", "cload", "charge", "shaper_tau")},
         "search": result["search"],
         "worst_margin": result["worst"],
-        "window": window,
+        "window": dict(window, bandgap=list(result["window"])),
         "devices": devices,
         "rows": rows,
     }
@@ -592,8 +653,8 @@ def run(limits_path, choices_path, config_path, table_folder, out, jobs, work="b
     record = sizing_record(result, window, inputs)
     write_json(out, record)
     search, least = result["search"], result["worst"]
-    lines = [f"size: input device L {search['length']:g} um at gm/ID {search['gm_id']:.1f}, M2 in "
-             f"{search['fingers']} fingers, from {search['tried']} searches",
+    lines = [f"size: input device L {search['length']:g} um in {search['input_fingers']} fingers at gm/ID "
+             f"{search['gm_id']:.1f}, M2 in {search['fingers']} fingers, from {search['tried']} designs",
              f"size: least margin {least['margin']:.3f} on {least['row']} at {least['corner']}",
              f"size: Ikrum window {window['low'] * 1e9:.2f} to {window['high'] * 1e9:.2f} nA, "
              f"longest return {longest:.0f} ns"]

@@ -95,7 +95,7 @@ N 1620 -80 1650 -80 {}
 N 1440 -220 1470 -220 {}
 N 1100 -220 1400 -220 {}
 N 1060 -220 1100 -220 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1420 -220 0 0 {name=M1 L=0.35 W=17 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1420 -220 0 0 {name=M1 L=0.35 W=12.75 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -380 0 0 {name=M2 L=3 W=16.2 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 -220 0 0 {name=M3 L=0.5 W=8 nf=2 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -80 0 0 {name=M4 L=8 W=3 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
