@@ -608,13 +608,15 @@ proc layout::gate_bar {frame} {
         [dict get $frame gate_right] [expr {$y + $column_half}]
 }
 
-proc layout::gate_via {frame {side right}} {
+# A via at an end of the bar moves inwards along it by a track pitch at a time while its stub would
+# meet a stub of another net at one of avoid_xs.
+proc layout::gate_via {frame {side right} {avoid_xs {}}} {
     rules pad_half
-    set left [dict get $frame gate_left]
-    set right [dict get $frame gate_right]
+    set left [expr {[dict get $frame gate_left] + $pad_half}]
+    set right [expr {[dict get $frame gate_right] - $pad_half}]
     switch $side {
-        right {set x [expr {$right - $pad_half}]}
-        left {set x [expr {$left + $pad_half}]}
+        right {set x [clear_x $right $left $avoid_xs]}
+        left {set x [clear_x $left $right $avoid_xs]}
         centre {set x [expr {($left + $right) / 2}]}
     }
     set y [dict get $frame gate_y]
@@ -712,13 +714,16 @@ proc layout::mos_straps {device frame {wired {}}} {
 
 # PINS
 # A row device: straps below, the gate via at the right end of the bar and the body taken from the
-# top left of the ring.
-proc layout::mos_pins {device shape ox oy} {
+# top left of the ring. The gate via keeps clear of the stubs of other nets among its own pins and
+# the pins in clear, which come from above into the same channel.
+proc layout::mos_pins {device shape ox oy {clear {}}} {
     set frame [mos_frame $shape $ox $oy]
     set pins [mos_straps $device $frame]
+    set body [body_pin $device $frame top]
+    set gate [dict get $device g]
     gate_bar $frame
-    lappend pins [list [dict get $device g] {*}[gate_via $frame] m2]
-    lappend pins [body_pin $device $frame top]
+    set avoid_xs [other_xs [concat $clear $pins [list $body]] $gate]
+    lappend pins [list $gate {*}[gate_via $frame right $avoid_xs] m2] $body
     return $pins
 }
 
@@ -782,7 +787,7 @@ proc layout::row_height {row} {
     return $height
 }
 
-proc layout::place_row {row row_top where {left ""}} {
+proc layout::place_row {row row_top where {left ""} {clear {}}} {
     rules row_margin device_gap
     set x [expr {$left eq "" ? $row_margin : $left}]
     set pins {}
@@ -801,7 +806,7 @@ proc layout::place_row {row row_top where {left ""}} {
         } else {
             place_cell $name $cell $ox $oy
             report_place $name $where [expr {$ox + $bx1}] [expr {$oy + $by1}]
-            lappend pins {*}[mos_pins $device $shape $ox $oy]
+            lappend pins {*}[mos_pins $device $shape $ox $oy $clear]
         }
         set x [expr {$x + $bx2 - $bx1 + $device_gap}]
     }
@@ -851,7 +856,7 @@ proc layout::place_beside {name x y} {
 
 # Rows below a core stand from the top down, each under its channel. The channel under the core
 # also takes the core's pins that face down, so its nets are gathered before the row under it is
-# placed.
+# placed, and the row's gate vias keep clear of those pins.
 proc layout::rows_below {rows pins top order} {
     rules channel_margin row_margin track_pitch
     if {[llength $rows] == 0 && [llength $pins] > 0} {
@@ -866,8 +871,8 @@ proc layout::rows_below {rows pins top order} {
             if {[lindex $pin 0] ni $nets} {lappend nets [lindex $pin 0]}
         }
         set channel_bottom [expr {$channel_top - [llength $nets] * $track_pitch}]
-        lassign [place_row $row [expr {$channel_bottom - $channel_margin}] "row $index below"] \
-            row_pins row_bottom
+        lassign [place_row $row [expr {$channel_bottom - $channel_margin}] "row $index below" "" \
+            $pins] row_pins row_bottom
         lassign [build_channel [concat $row_pins $pins] $channel_bottom $order] tracks
         lappend channels $tracks
         set channel_top [expr {$row_bottom - $row_margin}]
@@ -902,7 +907,7 @@ proc layout::channel_order {nets order} {
 
 proc layout::build_channel {pins channel_bottom order} {
     variable obstacles
-    rules track_pitch riser_half stub_half pad_half stub_space
+    rules track_pitch riser_half pad_half
     set nets {}
     foreach pin $pins {
         set net [lindex $pin 0]
@@ -930,7 +935,7 @@ proc layout::build_channel {pins channel_bottom order} {
             set stub [list $net $px [expr {min($py + $reach, $ty)}] [expr {max($py + $reach, $ty)}]]
             foreach other $stubs {
                 lassign $other other_net ox oy1 oy2
-                if {$other_net ne $net && abs($ox - $px) < $stub_half + $pad_half + $stub_space
+                if {$other_net ne $net && [stubs_meet $ox $px]
                         && [lindex $stub 3] > $oy1 && [lindex $stub 2] < $oy2} {
                     error "stubs of $net and $other_net meet near x [expr {$px / 200.0}] um"
                 }
@@ -942,6 +947,37 @@ proc layout::build_channel {pins channel_bottom order} {
         dict lappend tracks $net $px
     }
     return [list $tracks [expr {$channel_bottom + $index * $track_pitch}]]
+}
+
+# Whether metal2 stubs at x1 and x2 would meet where their runs overlap in y
+proc layout::stubs_meet {x1 x2} {
+    rules stub_half pad_half stub_space
+    return [expr {abs($x1 - $x2) < $stub_half + $pad_half + $stub_space}]
+}
+
+# The x of the pins of nets other than net
+proc layout::other_xs {pins net} {
+    return [lmap pin $pins {
+        if {[lindex $pin 0] ne $net} {lindex $pin 1} else continue
+    }]
+}
+
+# The first x from start towards limit, a track pitch at a time, where a stub meets none of
+# avoid_xs, or start where there is none, so that the channel reports the stubs that meet.
+proc layout::clear_x {start limit avoid_xs} {
+    rules track_pitch
+    set step [expr {$limit < $start ? -$track_pitch : $track_pitch}]
+    for {set x $start} {($limit - $x) * $step >= 0} {incr x $step} {
+        set clear 1
+        foreach avoid_x $avoid_xs {
+            if {[stubs_meet $x $avoid_x]} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {return $x}
+    }
+    return $start
 }
 
 proc layout::add_obstacle {box} {
