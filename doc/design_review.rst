@@ -32,10 +32,13 @@ Findings of the plan review
        against an ideal CSA deck with and without the pair's lag, each within 1 %
        (test_ballistic_factor_against_a_two_pole_deck, test_loop_peak_against_an_ideal_csa_deck),
        and the window's edges, its narrowest corner in either order and the cases just past each
-       limit. tests/test_sizing.py runs the schematic's step testbench at the window's edge corners
-       with Ikrum 20 % inside and outside each predicted edge; both are listed misses, because the
-       return equation runs 26 % long (997 ns at -20 % of the low edge) and the peak equation's
-       ballistic deficit is too deep at tens of nA.
+       limit. tests/test_loop_pulse.py holds the loop's peak, rise and return against an ideal
+       deck with the pair as two weak-inversion devices on a common source within 2 % (S1).
+       tests/test_sizing.py runs the schematic's step testbench at the window's edge corners with
+       Ikrum 20 % inside and outside each predicted edge. The return row changes sides at the low
+       edge (848 ns at +20 %, 1259 ns at -20 % of 5.87 nA). The high edge is a listed miss,
+       because the pair leaves weak inversion at tens of nA and the peak stays at 84 % at 20 %
+       above the predicted 35 nA.
    * - DR2
      - Corner predictions keyed on gm/ID, which moves with temperature. gm/ID = 25 has no entry
        at 125 °C, and M1's gm is overstated by 23 to 31 % there.
@@ -127,10 +130,65 @@ Cases of the second review
    * - C3
      - The bandgap is held to a window predicted before layout, and a CSA that passes at one exact
        Ikrum can fail with the bandgap's resistor corner.
-     - The extracted CSA is run at Ikrum 15 % low and 15 % high at every corner, and the bandgap
-       must hold its output within that range.
-     - The rows return_time_ikrum_low and peak_output_ikrum_high of signoff/csa.toml. The bandgap
-       part stays open as cobsizer:bandgap:ikrum.
+     - The extracted CSA was first run at Ikrum 15 % low and 15 % high at every corner. The locked
+       specification now holds it at the bandgap's window, 7 and 14 nA, and the bandgap must hold
+       its output within the same window.
+     - The locked rows return_time_ikrum_window, peak_output_ikrum_window and enc_ikrum_window
+       (831 ns, 86.7 % and 161 e- worst on commit f7f7ff7), and the sizing's check that 7 to 14 nA
+       lies inside its predicted window. The bandgap part stays open as cobsizer:bandgap:ikrum.
+
+Cases of the sizing review
+--------------------------
+
+A hand calculation from sizing.json at tt, and a sizing for another detector tried as a new user
+would, found these faults in the sizing tool after v1 was signed off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - case
+     - failing case
+     - fix
+     - test or run
+   * - S1
+     - The peak carried the pole of the pair's common source, but the rise and the return took
+       their poles from τr and τf alone. The worst rise was predicted 23 % short and the worst
+       return 26 % long, and a 25 % rise margin hid it.
+     - One pulse of three poles serves every row, with the pair's weak-inversion law added by
+       Picard iteration. The margins were derived again from the misses that remain.
+     - tests/test_loop_pulse.py: hand cases of the two-pole loop, the ideal deck at four settings
+       within 2 % (a fifth, a ringing loop whose undershoot sits at the band's edge, is a listed
+       miss at 2.3 %), and the planted tests/faults/pulse_without_common_source.patch, on which
+       the decks miss by 27 to 31 %. The README's sizing table, every row within 10 % of the
+       sign-off but the supply rejection.
+   * - S2
+     - The parallel noise took I10 + I12 + I16/4, where the tail splits into the input as
+       (i10 − i11 + i16)/2, and took 2qI where the kit's weak-inversion devices give 0.47 to 2.2
+       times it. The ENC came out 8 % short of the sign-off, with the pair's excess hiding a
+       shortfall elsewhere.
+     - The pair's noise at the input is derived once, with the split at the common source over
+       frequency, and every drain-current density, 1/f included, comes from the noise tables.
+     - tests/test_equations_csa.py: the pair's, the tail's and M12's ENC against the noise
+       testbench with only their channel noise kept (+5.1 %), and the whole ENC (+2.7 %).
+   * - S3
+     - Every testbench template wrote Cdet as 150 fF, the charge, the load and the shaper's time
+       constant itself, so a sizing for another detector left the benches at 150 fF.
+     - The templates take them from sizing.json, which carries the choices' load.
+     - tests/test_render.py renders a 300 fF sizing, whose five benches carry 300 fF and no
+       150 fF, and refuses a missing or garbled load with one line.
+   * - S4
+     - A sizing whose least margin was negative was written and exited 0 with one printed line.
+     - The command stops with the row, the corner and the margin, exits non-zero and writes
+       nothing.
+     - tests/test_sizing.py: a power margin of 90 % makes the row unreachable, and the committed
+       sizing stays byte for byte; the check just past zero.
+   * - S5
+     - The bounded scalar search on M1's gm/ID stalls on the steps that M1's finger count makes
+       in every row. With the margins of S1 it returned two fingers with a least margin of 0.029,
+       where three fingers in the same gm/ID range give 0.031.
+     - Every count of M1's fingers within the gm/ID range is tried.
+     - tests/test_sizing.py sizes again and compares with the committed sizing.
 
 Findings on the extracted v0 cell
 ---------------------------------

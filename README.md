@@ -49,50 +49,58 @@ signoff/pending, which is printed at the end of `make test`.
 | out | output | CSA output, loaded with 10 to 50 fF, `cload` in the testbenches (50 fF by default) |
 | vdd | supply | 1.62 to 1.98 V, shared by the matrix |
 | vss | supply | ground and substrate |
-| ikrum | current input | Krummenacher tail current, 10 nA, from an ideal source in the testbenches |
+| ikrum | current input | Krummenacher tail current, 10 nA, from an ideal source in the testbenches, signed off from 7 to 14 nA |
 | ibias | current input | core bias current, 0.5 uA, from an ideal source in the testbenches |
 
 ## Results
 
-The figures below come from `signoff run signoff/csa.toml` on the design of commit c2a6539
-(the tool-sized CSA with its pair in halves, the shielded input and the packed floorplan), on
-the netlist extracted by Magic with wiring capacitance, at the 13 corners of the specification.
-The run ended with SIGNOFF PASS. Magic's full DRC and the KLayout deck found no violation, LVS
-matched 23 devices and 6 ports, and the cell measures 56.6 by 49.0 um (2770 um² in the LVS
-figure) with 262 fF of wiring.
+The figures below come from `signoff run signoff/csa.toml` on commit f7f7ff7 (the CSA re-sized on
+the loop model, with M1 in three fingers), on the netlist extracted by Magic with wiring
+capacitance, at the 13 corners of the specification. The run ended with SIGNOFF PASS. Magic's
+full DRC and the KLayout deck found no violation, LVS matched 23 devices and 6 ports, and the cell
+measures 56.6 by 49.0 um (2770 um² in the LVS figure) with 261 fF of wiring.
 
 | row | limit | worst | corner | tt_1v80_27 | best |
 |---|---|---|---|---|---|
-| open_loop_gain | ≥ 40 dB | 67.7 dB | ff_rchigh_1v62_125 | 70.4 dB | 70.9 dB |
-| peak_output | 80 to 105 % | 87.8 % | ss_rclow_1v62_125 | 90.8 % | 93.2 % |
-| rise_time | ≤ 25 ns | 19.9 ns | ss_rclow_1v62_125 | 13.9 ns | 10.4 ns |
-| return_time | ≤ 1000 ns | 587 ns | ff_rchigh_1v62_125 | 384 ns | 270 ns |
-| enc | ≤ 200 e- | 148 e- | ss_rclow_1v62_125 | 128 e- | 116 e- |
+| open_loop_gain | ≥ 40 dB | 67.6 dB | ff_rchigh_1v62_125 | 70.3 dB | 70.7 dB |
+| peak_output | 80 to 105 % | 88.3 % | ss_rclow_1v62_125 | 91.2 % | 93.5 % |
+| rise_time | ≤ 25 ns | 18.9 ns | ss_rclow_1v62_125 | 13.1 ns | 9.9 ns |
+| return_time | ≤ 1000 ns | 586 ns | ff_rchigh_1v62_125 | 384 ns | 270 ns |
+| enc | ≤ 200 e- | 149 e- | ss_rclow_1v62_125 | 130 e- | 118 e- |
 | power | ≤ 30 uW | 27.9 uW | ff_rchigh_1v98_125 | 25.0 uW | 22.0 uW |
-| peak_output_mismatch | 80 to 105 %, 10 samples | 90.1 % | tt_1v80_27 | | 91.4 % |
-| return_time_mismatch | ≤ 1000 ns, 10 samples | 401 ns | tt_1v80_27 | | 373 ns |
-| supply_rejection | ≤ -20 dB, 10 and 50 fF | -21.2 dB | ss_rclow_1v62_125, 10 fF | -24.7 dB (10 fF), -25.4 dB (50 fF) | -26.0 dB |
-| peak_output_light_load | 80 to 105 % at 10 fF | 98.0 % | ss_rchigh_1v62_m40 | 95.1 % | 92.1 % |
-| return_time_ikrum_low | ≤ 1000 ns at 8.5 nA | 688 ns | ff_rchigh_1v62_125 | 451 ns | 315 ns |
-| peak_output_ikrum_high | 80 to 105 % at 11.5 nA | 87.1 % | ss_rclow_1v62_125 | 90.3 % | 92.9 % |
+| peak_output_mismatch | 80 to 105 %, 10 samples | 91.0 % | tt_1v80_27 | | 91.7 % |
+| return_time_mismatch | ≤ 1000 ns, 10 samples | 403 ns | tt_1v80_27 | | 374 ns |
+| supply_rejection | ≤ -20 dB, 10 and 50 fF | -21.4 dB | ss_rclow_1v62_125, 10 fF | -24.8 dB (10 fF), -25.4 dB (50 fF) | -26.0 dB |
+| peak_output_light_load | 80 to 105 % at 10 fF | 98.7 % | ss_rchigh_1v62_m40 | 95.8 % | 92.7 % |
+| return_time_ikrum_window | ≤ 1000 ns at 7 and 14 nA | 831 ns | ff_rchigh_1v62_125, 7 nA | 547 ns (7 nA), 276 ns (14 nA) | 196 ns |
+| peak_output_ikrum_window | 80 to 105 % at 7 and 14 nA | 86.7 % | ss_rclow_1v62_125, 14 nA | 92.2 % (7 nA), 90.0 % (14 nA) | 94.2 % |
+| enc_ikrum_window | ≤ 200 e- at 14 nA | 161 e- | ss_rclow_1v62_125 | 140 e- | 127 e- |
+
+The three window rows hold the CSA at both ends of the Ikrum that the bandgap will feed, 7 and
+14 nA. The bandgap's Ikrum is a voltage over res_xhigh_po, which moves by ±15 % over the combined
+library's resistor corners, and the library states a temperature law that ngspice drops, so the
+window is wider than the 8.5 to 11.5 nA that the project held before.
 
 Against the hand-sized v1 (commit e786c82: -21.0 dB supply rejection, 19.9 ns rise, 25.9 uW), the
 tool gave M2 twelve fingers instead of eleven, which on commit 5a139fa gained 1.0 dB of supply
 rejection and 1.3 ns of rise for 2.0 uW of the power row's margin. Splitting the pair and packing
-the cell then gave the rise time and the supply rejection back (see Layout). The supply rejection of v0 was +3.3 dB at
+the cell then gave the rise time and the supply rejection back (see Layout). On the loop model the
+tool then took M1 from four fingers to three (12.75 um). Against commit c2a6539 the rise time
+fell from 19.9 to 18.9 ns, the supply rejection rose from -21.2 to -21.4 dB, the worst peak from
+87.8 to 88.3 % and the ENC from 148.3 to 149.3 e-. The supply rejection of v0 was +3.3 dB at
 ss_rclow_1v62_125 with 50 fF (`signoff sim signoff/csa.toml supply` on the extracted cell of
 commit 86fee8c), and its light-load peak 99.2 %. What carried the ripple, and what each fix
 gives, is in the hand sizing note.
 
 The stretch rows gate nothing. The spread of the return time over 30 samples is 0.031 (limit
-0.05) and is met. The gain from vdd to `out` up to 100 MHz reaches -11.1 dB at sf_1v62_m40 with
+0.05) and is met. The gain from vdd to `out` up to 100 MHz reaches -10.8 dB at sf_1v62_m40 with
 10 fF, because the loop peaks near 30 MHz at the light load. The peak against a fixed 25 mV runs
 from 76 to 109 %, because the MIM capacitor itself moves by +21 and -18 % over the cap corners.
 The baseline moves by 35 to 52 mV for 5 nA of leakage (limit 10 mV), because Rf of a 10 nA
 Krummenacher pair is near 15 MOhm.
 
 The planted faults are caught. Cf doubled gives a peak of 46 to 50 %, the Ikrum mirror cut
-tenfold gives return times from 2207 ns to the 3000 ns run length, and the deleted guard ring
+tenfold gives return times from 2108 ns to the 3000 ns run length, and the deleted guard ring
 fails the layout check (see Layout).
 
 `make corners` ran the step, noise, loop and supply testbenches on the extracted cell of commit
@@ -118,8 +126,9 @@ sign-off. `make corners` ran on the other six cores at the same time; alone, com
 
 `cobsizer size csa` reads the locked limits, the project's rows of signoff/csa.toml, the tables
 and designs/csa/choices.toml, and writes designs/csa/sizing.json: every device's W, L and nf, its
-predicted ID, gm, gds, VDS and region at each corner, the bias currents, every row's prediction
-at each of the 13 corners, the Ikrum window and the hashes of its inputs.
+predicted ID, gm, gds, VDS and region at each corner, the bias currents, the detector, charge and
+loads that the testbenches take, every row's prediction at each of the 13 corners, the Ikrum
+window and the hashes of its inputs.
 
 - The bias devices follow from the choices: mirrors are built of unit fingers (M2 of M7, M4 and M6
   of M5), M7's finger is sized for M2's gm/ID of 7.5 at the sizing point, and each corner's
@@ -127,51 +136,67 @@ at each of the 13 corners, the Ikrum window and the hashes of its inputs.
 - The devices the tables do not hold, the hvt cascode M3 and Cg13 in accumulation, are read from
   one ngspice operating point per corner. Cg13 gets as many 5/5 um fingers as keep it above
   1 pF at every corner (1.12 to 1.24 pF with six).
-- The search tries each input length (0.35 and 0.5 um) and M2 finger count (9 to 13). For each it
-  finds M1's gm/ID at the sizing point with scipy's bounded scalar search in at most 20 steps,
-  maximising the least margin over all rows and corners. Every other corner is predicted from the
-  fixed device's ID/W (DR2). Widths snap to M1's 4.25 um finger and the 10 nm grid.
-- Each row keeps a share of its limit in hand (choices.toml, margins), taken from how far the
-  predictions of v1 fell from its extraction on the optimistic side.
-- It checks that Ikrum lies in the printed window (7.7 to 41 nA) and that the longest return is
-  over 100 ns, so that the tenfold cut is caught.
+- Every row comes from one loop model (see Design equations): the peak, the rise and the return
+  from one pulse of three poles with the pair's weak-inversion law, and the ENC from the same
+  pulse's transfer with every drain-current noise read from the noise tables over frequency.
+- The search tries each input length (0.35 and 0.5 um), each M2 finger count (9 to 13) and every
+  count of M1's 4.25 um fingers that keeps M1's gm/ID at the sizing point between 16 and 22, and
+  keeps the design with the largest least margin over all rows and corners. Every other corner is
+  predicted from the fixed device's ID/W (DR2). The rows move in steps with M1's fingers, so the
+  counts are enumerated. A scalar search on gm/ID, which the tool used before, stalled on those
+  steps and left a design of smaller margin.
+- Each row keeps a share of its limit in hand (choices.toml, margins): the prediction's miss on
+  the optimistic side at the row's worst corner of the sign-off, rounded up, with the figure each
+  covers written beside it.
+- It checks that the bandgap's window, 7 to 14 nA from the rows return_time_ikrum_window and
+  peak_output_ikrum_window, lies inside the Ikrum window that the equations give (5.87 to
+  35.3 nA), and that the longest return is over 100 ns, so that the tenfold cut is caught.
+- When the best design misses a row after its margin, the command stops with the row, the corner
+  and the margin on one line, exits non-zero and writes nothing over the committed sizing.
 
-`make size` took 29 s on 2 cores. It chose L 0.35 um and gm/ID 21.1 for M1 (four 4.25 um fingers,
-as v1 had), and twelve fingers of 1.35/3 um for M2. The least margin, 5 %, is the light-load peak
-at ss_rchigh_1v62_m40.
+`time taskset -c 0,1 make size` took 56 s, of which 18 s are the five operating-point runs of M3
+and M13 and the rest the 83 designs of the search. It chose L 0.35 um and three fingers for M1
+(gm/ID 20.6 at the sizing point), and twelve fingers of 1.35/3 um for M2. The least margin, 3.1 %,
+is the supply rejection at ss_rclow_1v62_m40.
 
-The prediction against the sign-off of the same design (commit 5a139fa), worst figure and its
-corner:
+The prediction against the sign-off of the same design (commit f7f7ff7), at each row's worst
+corner of the sign-off:
 
-| row | predicted | corner | sign-off | corner | deviation |
-|---|---|---|---|---|---|
-| open_loop_gain | 68.1 dB | ff_rchigh_1v62_125 | 67.7 dB | ff_rchigh_1v62_125 | +0.6 % |
-| peak_output, least | 90.7 % | ss_rclow_1v62_125 | 88.1 % | ss_rclow_1v62_125 | +2.9 % |
-| rise_time | 14.3 ns | ss_rclow_1v62_125 | 18.6 ns | ss_rclow_1v62_125 | -23 % |
-| return_time | 775 ns | ss_rchigh_1v62_125 | 613 ns | ff_rchigh_1v62_125 | +26 % |
-| enc | 132 e- | ff_rchigh_1v62_125 | 143 e- | ss_rclow_1v62_125 | -8 % |
-| power | 27.8 uW | ff_rchigh_1v98_125 | 27.9 uW | ff_rchigh_1v98_125 | -0.2 % |
-| peak_output_mismatch | 92.8 % | tt, no mismatch | 90.5 % | tt sample 4 | +2.5 % |
-| return_time_mismatch | 508 ns | tt, no mismatch | 423 ns | tt sample 1 | +20 % |
-| supply_rejection | -26.0 dB | ss_rclow_1v62_m40 | -22.0 dB | ss_rclow_1v62_125, 10 fF | 4.0 dB low |
-| peak_output_light_load | 95.5 % | ss_rchigh_1v62_m40 | 99.2 % | ss_rchigh_1v62_m40 | -3.7 % |
-| return_time_ikrum_low | 912 ns | ss_rchigh_1v62_125 | 719 ns | ff_rchigh_1v62_125 | +27 % |
-| peak_output_ikrum_high, least | 90.0 % | ss_rclow_1v62_125 | 87.6 % | ss_rclow_1v62_125 | +2.8 % |
+| row | sign-off, worst | corner | prediction there | deviation |
+|---|---|---|---|---|
+| open_loop_gain | 67.62 dB | ff_rchigh_1v62_125 | 68.00 dB | +0.38 dB |
+| peak_output | 88.31 % | ss_rclow_1v62_125 | 91.25 % | +3.3 % |
+| rise_time | 18.87 ns | ss_rclow_1v62_125 | 18.99 ns | +0.6 % |
+| return_time | 586.2 ns | ff_rchigh_1v62_125 | 582.3 ns | -0.7 % |
+| enc | 149.3 e- | ss_rclow_1v62_125 | 153.9 e- | +3.1 % |
+| power | 27.87 uW | ff_rchigh_1v98_125 | 27.80 uW | -0.3 % |
+| peak_output_mismatch | 90.95 %, sample 8 | tt_1v80_27 | 93.25 %, no mismatch | +2.5 % |
+| return_time_mismatch | 403.0 ns, sample 1 | tt_1v80_27 | 363.7 ns, no mismatch | -9.8 % |
+| supply_rejection | -21.37 dB | ss_rclow_1v62_125, 10 fF | -26.75 dB | 5.4 dB low, a listed miss |
+| peak_output_light_load | 98.73 % | ss_rchigh_1v62_m40 | 95.66 % | -3.1 % |
+| return_time_ikrum_window | 831.0 ns | ff_rchigh_1v62_125, 7 nA | 835.8 ns | +0.6 % |
+| peak_output_ikrum_window | 86.75 % | ss_rclow_1v62_125, 14 nA | 89.7 % | +3.4 % |
+| enc_ikrum_window | 161.5 e- | ss_rclow_1v62_125, 14 nA | 168.5 e- | +4.3 % |
 
-Where the prediction misses by more than 10 %, the equation is short:
+Every row but the supply rejection is within the 10 % (1 dB for the gain) that we aim for. Before
+the loop model, the same comparison (commit 5a139fa) put the rise time 23 % short, the return
+time 26 % long and the ENC 8 % short.
 
-- The rise time leaves out the fold pole and the layout's poles on `out` and `fold`, which slow
-  the closed loop; the unity-gain check in tests/test_equations_csa.py shows the same fold node
-  carrying more capacitance than its three devices.
-- The return time runs long because the tables' 5 um pair puts gm10 lower than the 1 um M10 has,
-  and the decay equation holds the pair at its small-signal Rf, while the simulated decay is about
-  20 % faster. It errs on the safe side.
-- The supply rejection counts only gds2 and the capacitance from vdd and pbias to fold at 10 MHz.
-  It leaves out the in-node paths and the loop's peaking at 10 fF, which the extraction adds.
+- The supply rejection counts only gds2 and the capacitance from vdd and pbias to the fold node
+  at 10 MHz, against the loop's admittance at the output. It leaves out the paths through the
+  input node and the loop's peaking at 10 fF, which the extracted cell has. The margin of 0.27
+  covers the 5.4 dB.
+- The return time over the mismatch samples is compared with a prediction that has no mismatch.
+  The nominal run at tt, 384.5 ns, is 5.4 % above the prediction, and the longest sample adds
+  another 4.8 %.
+- The peak is predicted 3.3 % high at ss_rclow_1v62_125, where the rise is predicted within
+  0.6 %, and 3.4 % high at 14 nA there. We have not separated the cause. The light-load peak is
+  predicted 3.1 % low, because the loop model holds no fold pole, and at 10 fF the extracted
+  loop peaks (the wideband supply row sees it near 30 MHz).
 
 `cobsizer opcheck` simulates the schematic at the 13 corners and holds each transistor's ID and gm
 against the sizing within 10 %. Of 442 figures (17 transistors, the pair in halves, at 13
-corners; `make opcheck` on commit b17922b), four miss: gm of M4, M5 and M6 (1 um fingers at L
+corners; `make opcheck` on commit 8d33704), four miss: gm of M4, M5 and M6 (1 um fingers at L
 8 um) by 10 to 12 % at -40 °C, because the tables hold a 5 um device. They are listed in
 signoff/pending. The check also runs on an extracted netlist, matching devices by type and
 terminal nets and summing their fingers (DR7).
@@ -232,6 +257,10 @@ Magic's sky130 generators with sizes read from the netlist.
 - The input net runs between vss metal1 lines 0.48 um away on both sides, under a narrow vss
   metal2 cover that breaks only for Cf's via stack, the ks and kg crossings and M12's drain, and
   the metal4 riser to Cf has a vss metal4 strip on each side.
+- A row device's gate via sits at the right end of its gate bar and steps left along it, a track
+  at a time, while its stub would meet another net's stub in the same channel. With M1 in three
+  fingers the core moved 0.64 um to the left, and M13's gate stub would have met M16's body tap in
+  the channel below the core. The via now stands one track in, and the outline is unchanged.
 - R17 is folded into five 10 um segments in series, M18 stands at the left of the rows above the
   core, and M14 shares M13's row.
 
@@ -246,7 +275,7 @@ the devices from the layout by their nets and prints one line per check:
 |---|---|---|
 | guard ring | a closed p+ tap ring on the net labelled vss holds M1's diffusion and no other device's | ok |
 | common centroid | the gate-area centroids of M10 and M11 coincide within 0.05 um, the halves are equal in W and L, and a dummy of the same W and L stands at each end of the row | both at (38.065, 0.600) um |
-| shield | every stretch of `in` metal, but the last 1 um at a device contact and Cf's plate, has vss metal beside it on both sides within 0.5 um or vss below or above it, over at least 90 % of its length | 96.96 % on the worst stretch |
+| shield | every stretch of `in` metal, but the last 1 um at a device contact and Cf's plate, has vss metal beside it on both sides within 0.5 um or vss below or above it, over at least 90 % of its length | 97.03 % on the worst stretch |
 
 The shield check asks for vss metal within 0.5 um on each side, not for vss as the nearest metal:
 a wire of another net drawn between the input and its vss rail passes it. That case
@@ -278,7 +307,7 @@ their rings and wells:
 
 | group | area | share of the cell |
 |---|---|---|
-| input device M1 and its ring | 30.7 um² | 1.1 % |
+| input device M1 and its ring | 26.4 um² (30.7 um² with four fingers) | 1.0 % |
 | fold source M2 | 136.6 um² | 4.9 % |
 | cascode M3 and sink M4 | 89.8 um² | 3.2 % |
 | Cf | 9.8 um² | 0.4 % |
@@ -343,10 +372,19 @@ the core's wire and 2.7 fF on the 14.7 um extension that carries `in` to the rig
 
 `cobsizer.equations` holds the CSA's design equations as pure functions in SI units: the folded
 cascode's gain, dominant pole, fold pole and GBW, the Krummenacher Rf, Lf and slew limit, the
-closed-loop rise, the peak as charge transfer times the ballistic factor of the loop (with the lag
-of the pair's common source), the return time from the decay, the slew and the slow loop's
-undershoot, the CR-RC ENC, and the Ikrum window, which `cobsizer window CORE.toml` prints for a
-core given by its figures at the corners.
+closed-loop rise pole, the charge transfer, the loop's pulse, the slow loop's undershoot, the ENC
+through the loop, the noise that the pair puts into the input, and the Ikrum window, which
+`cobsizer window CORE.toml` prints for a core given by its figures at the corners.
+
+One loop model serves every row. `Pulse` is the CSA's output for a charge step, with three poles:
+the closed loop's rise τr, the Krummenacher decay τf = Rf·Cf, and the pole of the pair's common
+source τks = C_ks/(gm10 + gm11), by which the discharge lags the output. With the excursion given,
+the pair is two weak-inversion devices on a common source, whose differential current is the tanh
+of the output and whose common source moves with ln cosh of it. The nonlinear part is added to
+the exact linear solution by Picard iteration on a fixed grid, in at most 12 passes. The peak, the
+10 to 90 % rise and the return into ±5 % are read from that one pulse, and the ENC takes the
+pulse's small-signal transfer and a CR-RC shaper over the noise testbench's own frequency grid.
+The hand check at tt is in the hand sizing note, section "Loop at tt".
 
 The published arithmetic of "Readout Electronics for Pixel Detectors in Deep Submicron and 3D
 Technologies", section II.C, against the functions, as `python -m pytest -s -k
@@ -362,22 +400,48 @@ The slope factor is our pair's at tt (gm/ID of M10 is 26.9 /V), not the publishe
 process's, which the published Rf puts near 1.22. Each function is asserted against the hand
 calculation written in its test, and the published figures are printed, never asserted.
 
-Held against the schematic of v1 at tt (`python -m pytest -s tests/test_equations_csa.py`), with
-the operating point's gm, gds and capacitances as inputs:
+The pulse against an ideal deck (tests/test_loop_pulse.py): a transconductance of 200 uS with its
+output resistance, Cf, 177 fF on the input and 60 fF on the output, and the pair as two
+exponential devices on a common source with its capacitor and the tail, measured as the step
+testbench measures. `python -m pytest -s tests/test_loop_pulse.py` on commit f7f7ff7 printed:
+
+| case | Ikrum, C_ks, temperature | peak | rise | return |
+|---|---|---|---|---|
+| tt | 10 nA, 11 fF, 27 °C | -0.55 % | +0.49 % | -0.79 % |
+| window_low_cold | 7 nA, 11 fF, -40 °C | -0.54 % | +0.52 % | -0.80 % |
+| window_high_hot | 14 nA, 11 fF, 125 °C | -0.55 % | +0.49 % | -0.79 % |
+| without_common_source | 10 nA, none, 27 °C | -0.62 % | +0.46 % | -0.59 % |
+| window_high_hot_ringing | 14 nA, 20 fF, 125 °C | -0.54 % | +0.49 % | +2.27 %, a listed miss |
+
+The test allows 2 %. In the ringing case the pulse undershoots by 5.1 % of its peak, just past the
+5 % band, so its return is where the undershoot leaves the band, and the 0.5 % by which the peak
+and the undershoot differ from the deck's two-node amplifier move that instant by 2.3 %. The
+model agrees there with an integration of its own states by scipy's LSODA to 0.01 ns. The planted
+patch tests/faults/pulse_without_common_source.patch drops τks from the pulse, as the rise and
+return predictions did before, and the same decks then miss by 27 to 31 %.
+
+Held against the schematic at tt (`python -m pytest -s tests/test_equations_csa.py` on commit
+f7f7ff7), with the operating point's gm, gds and capacitances as inputs and the noise tables'
+densities at the operating point's currents:
 
 | figure | equation | testbench | deviation |
 |---|---|---|---|
-| core gain | 70.41 dB | 69.85 dB (loop) | +0.8 % |
-| unity-gain frequency with the fold pole | 369 MHz | 283 MHz (loop) | +30.3 %, a listed miss |
-| rise time | 9.9 ns | 12.8 ns (step) | -23.0 % |
-| return time | 449 ns | 415 ns (step) | +8.3 % |
-| peak | 95.1 % | 94.0 % (step) | +1.1 % |
-| ENC without 1/f | 96.9 e- | 122.8 e- (noise) | -21.2 % |
+| core gain | 70.85 dB | 70.27 dB (loop) | +0.8 % |
+| unity-gain frequency with the fold pole | 376 MHz | 294 MHz (loop) | +27.8 % |
+| rise time | 10.7 ns | 11.7 ns (step) | -8.9 % |
+| return time | 385 ns | 396 ns (step) | -2.9 % |
+| peak | 95.9 % | 95.2 % (step) | +0.8 % |
+| ENC | 128.4 e- | 125.0 e- (noise) | +2.7 % |
+| ENC of the pair, its tail and M12 alone | 85.3 e- | 81.2 e- (noise, per device) | +5.1 % |
 
-The fold node carries more capacitance than the three devices that the fold pole counts, which
-leaves the unity-gain frequency high and the rise short. The ENC leaves out M1's 1/f noise and
-the filtered bias noise. The peak formula itself agrees with an ideal two-pole deck and with an
-ideal CSA deck within 0.1 % (tests/test_equations.py).
+The test's schematic carries no wiring, so its figures are not the sizing's. The fold node carries
+more capacitance than the three devices that the fold pole counts, which leaves the unity-gain
+frequency high (the test allows 30 %). The pair's noise is held against the noise testbench with
+only the channel noise of M10, M11, M15, M16 and M12 kept (ngspice's per-generator summary,
+`noise ... 1`). The kit's channel noise of these weak-inversion devices is not 2qI (a half of M10
+gives 2.2 times it, M16 1.6 times and M12 0.47 times), so the equation takes their densities from
+the noise tables and splits the tail's and the devices' noise at the common source, where M10
+passes i10·(1 − x) − (i11 − i16)·x into the input with x = 1/(2·(1 + s·τks)).
 
 ## Views
 

@@ -134,14 +134,59 @@ C = ca (w + dw)(l + dw), with ca = 2.0 fF/um² and dw = 0.15 um at tt.
 | slow-loop inductance | Lf = 2·Cg13/(gm10·gm12) | Cg13 = 1.18 pF, gm12 = 81 nS | 226 H | |
 | slow-loop undershoot | 2·Cf·gm12/(gm10·Cg13) | | 1.1 % of the peak | |
 | core gain | gm1·(ro4 ∥ gm3·ro3·(ro1 ∥ ro2)) | gm1 = 200 uS, gds1 = 2.13 uS, gds2 = 0.124 uS, gm3 = 25.3 uS, gds3 = 0.165 uS, gds4 = 45.7 nS | 3320 V/V, 70.4 dB | 69.9 dB |
-| power at 1.8 V | vdd·(I2 + I6 + I8 + Ibias + 3·Ikrum) | 10.91, 1.00, 0.48, 0.5 uA, 10 nA | 23.2 uW | 23.2 uW |
+| power at 1.8 V | vdd·(I2 + I6 + I8 + Ibias + 2·Ikrum) | 10.91, 1.00, 0.48, 0.5 uA, 10 nA | 23.2 uW | 23.2 uW |
 | white series ENC | sqrt(e²/8 · en²·Cin²/τ)/q | en² = 4kT·0.8/gm1·(1 + gm2/gm1 + gm4/gm1), gm2 = 83 uS, gm4 = 14.8 uS, τ = 50 ns | 50 e- | |
-| parallel ENC | sqrt(e²/8 · 2q·Ip·τ)/q | Ip = I10 + I12 + I16/4 = 12.0 nA | 83 e- | |
-| ENC without 1/f | quadrature sum | | 97 e- | 123 e- |
+| parallel ENC | sqrt(e²/8 · 2q·Ip·τ)/q | Ip = I16/2 + I12 = 9.6 nA | 74 e- | |
+| ENC without 1/f | quadrature sum | | 90 e- | 123 e- |
 
 The small-signal values (gm, gds, Cgg) are read from one ngspice operating point of the schematic
-at tt. The ENC by hand leaves out the 1/f noise of M1 and the filtered bias noise, which the noise
-testbench includes.
+at tt. vdd carries M12 and M14, which share the tail's current, and the ikrum source, so Ikrum is
+counted twice in the power. The pair's tail splits into the input as (i10 − i11 + i16)/2, so its
+shot noise there is 2q·I16/2, and M12 adds 2q·I12. The ENC by hand leaves out the 1/f noise of M1
+and the bias devices' noise, which the noise testbench includes, and the kit's channel noise of
+the weak-inversion devices is not 2qI (a half of M10 gives 2.2 times it, M12 0.47 times), so the
+sizing tool reads every drain-current noise from the noise tables instead.
+
+## Loop at tt
+
+The rise, the peak and the return all come from one pulse of three poles: the closed loop's rise
+τr, the Krummenacher decay τf = Rf·Cf, and the pole of the pair's common source,
+τks = C_ks/(gm10 + gm11), by which the discharge lags the output.
+
+    P(s) = τf·(1 + s·τks)/(τf·τr·τks·s³ + τf·(τr + τks)·s² + τf·s + 1)
+
+The inputs are those of the sizing at tt_1v80_27 for the design in the flow (commit 8d33704):
+gm, gds and ID from designs/csa/sizing.json, the capacitances from the tables at the same points
+and the wiring from the extraction in designs/csa/choices.toml.
+
+| figure | equation | inputs | value |
+|---|---|---|---|
+| input capacitance | Cdet + Cgg1 + Cdd10 + Cdd12 + wiring | 150 fF, M1 of three 4.25/0.35 um fingers | 186.7 fF |
+| output capacitance | Cload + Cdd3 + Cdd4 + Cgg11 + wiring | 50 fF | 65.0 fF |
+| feedback | Cf + in-to-out wiring | 10.0 fF, 0.40 fF | 10.4 fF |
+| rise pole | τr = (Cin·Cout + Cf·(Cin + Cout))/(gm1·Cf) | gm1 = 213.5 uS | 6.65 ns |
+| pair | gm10 = (I16/2)/(n·UT) | I16 = 9.60 nA, n = 1.454 | 127.6 nS |
+| decay | τf = 2·Cf/gm10 | | 163.0 ns |
+| common source | τks = C_ks/(2·gm10) | C_ks = Cgs10 + Cgs11 + Cdd16 + wiring = 14.9 fF | 58.6 ns |
+| poles | roots of the denominator | | -1/6.61 ns, and -1/122.7 ns ± j·6.15 Mrad/s |
+
+The pulse is the sum of the three poles' exponentials with their residues, evaluated at the
+instants that the step testbench measures. The pair's weak-inversion law (its current is the tanh
+of the output, and its common source moves with ln cosh of it) is then added to the linear pulse
+by `cobsizer.equations.Pulse`. The slow loop's undershoot, 2·Cf·gm12/(gm10·Cg13) = 1.1 % of the
+peak, stays inside the 5 % band and adds nothing.
+
+| figure | τr and τf alone | three poles, linear | three poles and the pair's law | extracted cell, tt |
+|---|---|---|---|---|
+| rise, 10 to 90 % | 11.2 ns | 13.2 ns | 13.4 ns | 13.1 ns |
+| return into ±5 % | 497 ns | 346 ns | 364 ns | 384 ns |
+
+The common source's pole is what the two-pole pulse missed. It lags the discharge behind the
+output, which slows the leading edge by 2 ns, and it turns the slow pair of poles complex, so the
+decay falls with a 123 ns envelope instead of the 163 ns of τf. The pair's law lengthens the
+return by 5 %, because both the tanh and the ln cosh of the common source give less current than
+the linear pair while the excursion is a third of 2·n·UT. The extracted figures are from
+`signoff run signoff/csa.toml` on commit 8d33704.
 
 ## Ikrum window
 
