@@ -104,23 +104,25 @@ tenfold gives return times from 2108 ns to the 3000 ns run length, and the delet
 fails the layout check (see Layout).
 
 `make corners` ran the step, noise, loop and supply testbenches on the extracted cell of commit
-c2a6539 at all 135 crossings of process, passive corner, supply and temperature (15 minutes on 6
-cores, run from commit 27532d4). Every binding row held. The worst figures there were 86.9 % peak
-(ff_rclow_1v62_125), 20.1 ns rise (fs_rclow_1v62_125), 589 ns return (sf_rchigh_1v62_125), 149 e-
-ENC (fs_rclow_1v62_125), 67.7 dB gain, 27.9 uW and -21.1 dB supply rejection (sf_rclow_1v62_125,
-10 fF), so the 13 corners are within 0.9 points, 0.2 ns, 3 ns, 0.7 e- and 0.2 dB of the worst
-crossing. Of the stretch rows, the gain from vdd up to 100 MHz reaches -10.7 dB (sf_rclow_1v62_m40,
-10 fF) and the peak against 25 mV runs from 75.7 to 109.0 %.
+f7f7ff7 at all 135 crossings of process, passive corner, supply and temperature (20 minutes on
+6 cores while CI ran on the other two). Every binding row held. The worst figures there were
+87.5 % peak (sf_rclow_1v62_125), 19.0 ns rise (fs_rclow_1v62_125), 589 ns return
+(sf_rchigh_1v62_125), 150 e- ENC (fs_rclow_1v62_125), 67.6 dB gain, 27.9 uW, -21.2 dB supply
+rejection (sf_rclow_1v62_125, 10 fF), and at the bandgap's window 835 ns return at 7 nA
+(sf_rchigh_1v62_125), 85.9 % peak and 162 e- at 14 nA (sf_rclow_1v62_125). The 13 corners are
+within 0.8 points, 0.2 ns, 3 ns, 0.6 e- and 0.2 dB of the worst crossing. Of the stretch rows,
+the gain from vdd up to 100 MHz reaches -10.4 dB (sf_rclow_1v62_m40, 10 fF) and the peak against
+25 mV runs from 76.1 to 109.6 %.
 
 We checked the wiring resistance once with `parasitics = "rc"` on the v0 layout of commit bc8c683.
 The worst rise time grew from 19.7 to 20.3 ns and the peak moved from 89.7 to 89.6 %. The sign-off
 keeps capacitance only, because each testbench then stays within its CPU budget.
 
-On 2 cores (`taskset -c 0,1`), `.ci/run` in a fresh clone of commit 27532d4 with an empty HOME
-took 1110 s, of which 37 s went to the Python environment and 1069 s to `make test` (323 s of
-pytest, 222 passed and 3 listed misses, then the sign-off), and ran 173 ngspice runs in the
-sign-off. `make corners` ran on the other six cores at the same time; alone, commit 96a7ce6 took
-696 s.
+On 2 cores (`taskset -c 0,1`), `.ci/run` in a fresh clone of commit 0eb95e5 with an empty HOME
+took 1521 s, of which 61 s went to the Python environment and 1455 s to `make test` (709 s of
+pytest, 262 passed and 3 listed misses, then the sign-off), and ran 186 ngspice runs in the
+sign-off. `make corners` ran on the other six cores at the same time, and the tables alone took
+260 s of it.
 
 ## Sizing
 
