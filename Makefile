@@ -1,9 +1,9 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tools tables size netlist layout views signoff test corners clean
+.PHONY: all tools tables size netlist layout views signoff test corners clean datasheet
 
-all: tables size render netlist layout views signoff
+all: tables size render netlist layout views signoff characterise datasheet
 
 # TOOLS
 # The check runs while make reads this file, so a missing tool stops make with one line before
@@ -36,7 +36,7 @@ PYTHON_READY := $(VENV)/.installed
 $(PYTHON_READY): pyproject.toml
 	rm -rf $(VENV)
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy jinja2 pandas pytest klayout
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy jinja2 pandas pytest klayout matplotlib
 	$(PYTHON) -m pip install -q --disable-pip-version-check -e .
 	@touch $@
 
@@ -149,6 +149,31 @@ corners: layout $(PYTHON_READY)
 	done
 	@if grep -h 'missed\|not measured' build/signoff/csa-crossings.sim.*/spec/table.md | grep -v '(stretch)'; then \
 	  echo "corners: a binding row is missed at a crossing" >&2; exit 1; fi
+
+# CHARACTERISATION
+# The datasheet's figures and plots from signoff sim on the extracted cell. The plots in
+# designs/csa/plots are committed, and the waveforms stay in the run folders under build.
+.PHONY: characterise
+
+characterise: layout $(PYTHON_READY)
+	$(PYTHON) -m cobsizer.cli characterise csa
+
+# DATASHEET
+# Written from the last sign-off of this tree and the characterisation. The run's files and the
+# design's commit are kept in tests/cases/datasheet, from which a test writes the datasheet again.
+datasheet: $(PYTHON_READY)
+	$(PYTHON) -m cobsizer.cli datasheet csa --record tests/cases/datasheet
+
+# MODEL
+# The corner table of the Verilog-A model, characterised from the cell that the last sign-off
+# extracted; signoff run empties that folder, so another copy can be given as MODEL_NETLIST.
+.PHONY: model
+MODEL_NETLIST ?= build/signoff/csa/netlists/csa.spice
+
+model: $(PYTHON_READY)
+	$(PYTHON) -m cobsizer.cli model csa --netlist $(MODEL_NETLIST)
+
+build/va/csa.osdi: designs/csa/csa_corners.va
 
 # OPERATING-POINT CHECK
 .PHONY: opcheck

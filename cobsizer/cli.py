@@ -101,6 +101,17 @@ def _opcheck(args):
         raise SystemExit(1)
 
 
+def _datasheet(args):
+    from .datasheet import DatasheetError, run
+    if args.block != "csa":
+        raise SystemExit(f"cobsizer: datasheet: no datasheet for block {args.block}; the tool writes csa's")
+    try:
+        print(run(args.report, args.spec, args.limits, args.sizing, args.characterisation, args.out, args.record,
+                  args.replay))
+    except DatasheetError as error:
+        raise SystemExit(f"cobsizer: datasheet: {error}")
+
+
 def _layoutcheck(args):
     try:
         from .layoutcheck import run
@@ -110,6 +121,31 @@ def _layoutcheck(args):
     print("\n".join(lines))
     if not passed:
         raise SystemExit(1)
+
+
+def _model(args):
+    from .kit import KitError
+    from .model import ModelError, run
+    from .opcheck import OpcheckError
+    if args.block != "csa":
+        raise SystemExit(f"cobsizer: model: no model for block {args.block}; the tool models csa")
+    try:
+        lines = run(args.netlist, args.sizing, args.limits, args.out, args.work, args.jobs)
+    except (ModelError, OpcheckError, KitError) as error:
+        raise SystemExit(f"cobsizer: model: {error}")
+    print("\n".join(lines))
+
+
+def _characterise(args):
+    from .characterise import CharacteriseError, run
+    if args.block != "csa":
+        raise SystemExit(f"cobsizer: characterise: no characterisation for block {args.block}; "
+                         "the tool characterises csa")
+    try:
+        lines = run(".", args.sizing, args.limits, args.config, args.out, args.plots, args.jobs)
+    except CharacteriseError as error:
+        raise SystemExit(f"cobsizer: characterise: {error}")
+    print("\n".join(lines))
 
 
 def main(argv=None):
@@ -168,10 +204,42 @@ def main(argv=None):
     window.add_argument("core", help="TOML with [[peak]] and [[return]] corners")
     window.set_defaults(run=_window)
 
+    datasheet = commands.add_parser("datasheet", help="datasheet of a block from its sign-off run")
+    datasheet.add_argument("block")
+    datasheet.add_argument("--report", default="build/signoff/csa/report.json")
+    datasheet.add_argument("--spec", default="build/signoff/csa/spec", help="folder with table.md and values.csv")
+    datasheet.add_argument("--limits", default="signoff/csa.limits.toml")
+    datasheet.add_argument("--sizing", default="designs/csa/sizing.json")
+    datasheet.add_argument("--characterisation", default="build/datasheet/characterisation.json")
+    datasheet.add_argument("--out", default="designs/csa/datasheet.md")
+    datasheet.add_argument("--record", help="folder that keeps the run's files and the design's commit")
+    datasheet.add_argument("--replay", help="a --record folder to write the datasheet from, in place of the run")
+    datasheet.set_defaults(run=_datasheet)
+
     layoutcheck = commands.add_parser("layoutcheck", help="layout checks of the GDS, from its own shapes and labels")
     layoutcheck.add_argument("gds", nargs="?", default="build/gds/csa.gds")
     layoutcheck.add_argument("--cell", default="csa")
     layoutcheck.set_defaults(run=_layoutcheck)
+
+    model = commands.add_parser("model", help="corner table of the Verilog-A model from the extracted cell")
+    model.add_argument("block")
+    model.add_argument("--netlist", default="build/signoff/csa/netlists/csa.spice")
+    model.add_argument("--sizing", default="designs/csa/sizing.json")
+    model.add_argument("--limits", default="signoff/csa.limits.toml")
+    model.add_argument("--out", default="designs/csa/csa_corners.va")
+    model.add_argument("--work", default="build/model", help="run folders, one per corner")
+    model.add_argument("--jobs", type=int, default=4, help="corners run at once")
+    model.set_defaults(run=_model)
+
+    characterise = commands.add_parser("characterise", help="datasheet figures and plots of the extracted cell")
+    characterise.add_argument("block")
+    characterise.add_argument("--sizing", default="designs/csa/sizing.json")
+    characterise.add_argument("--limits", default="signoff/csa.limits.toml")
+    characterise.add_argument("--config", default="signoff/csa.toml", help="the sign-off configuration to include")
+    characterise.add_argument("--out", default="build/datasheet")
+    characterise.add_argument("--plots", default="designs/csa/plots")
+    characterise.add_argument("--jobs", type=int, default=4, help="ngspice runs at once, one thread each")
+    characterise.set_defaults(run=_characterise)
 
     args = parser.parse_args(argv)
     args.run(args)

@@ -188,6 +188,33 @@ return by 5 %, because both the tanh and the ln cosh of the common source give l
 the linear pair while the excursion is a third of 2·n·UT. The extracted figures are from
 `signoff run signoff/csa.toml` on commit 8d33704.
 
+## Pile-up at tt
+
+A second pulse that arrives before the first has returned starts from the first pulse's residue,
+so its peak, measured from the quiescent baseline, is higher than a lone pulse's. After its peak
+the pulse falls with the envelope of the slow pole pair of "Loop at tt", τ = 122.7 ns. The second
+pulse peaks T after the first one did, when the first has fallen to exp(−T/τ) of its peak, and its
+peak grows by that share. At long spacings only the slow loop's undershoot is left, and the second
+peak is smaller by it.
+
+| figure | equation | inputs | hand value | extracted, tt |
+|---|---|---|---|---|
+| growth of the second peak, 300 ns after the first | exp(−T/τ) | T = 300 ns, τ = 122.7 ns | +8.7 % | +9.9 % |
+| shortest spacing with the growth within 5 % | T = τ·ln 20 | τ = 122.7 ns | 368 ns | 355 ns |
+| highest pulse rate with the growth within 5 % | 1/T | | 2.72 MHz | 2.82 MHz |
+| growth at long spacings | −2·Cf·gm12/(gm10·Cg13) | Cf = 10 fF, gm12 = 81 nS, gm10 = 130 nS, Cg13 = 1.18 pF | −1.1 % | −1.1 % at 1200 ns |
+
+The extracted figures come from `make characterise` on commit 5ddf237, whose pileup testbench sweeps
+23 spacings from 100 to 1200 ns and interpolates the edge between 350 and 400 ns. The residue does
+not fall as one exponential. Its decay shortens from 133 ns between 100 and 150 ns to 80 ns between
+300 and 350 ns, because the slow pair is complex and the pulse turns toward its undershoot. The
+slower start leaves the simulated growth at 300 ns 1.2 points above the hand figure, and the faster
+fall brings the simulated spacing 13 ns below it. With τf = 163 ns in place of the envelope, the
+hand figures would be +15.9 % and 488 ns.
+
+At ff_rchigh_1v62_125, the corner of the longest return, the second peak grows by 26.1 % at
+300 ns and stays within 5 % from a spacing of 552 ns (1.81 MHz).
+
 ## Ikrum window
 
 The return row sets the lowest Ikrum at ss, 1.62 V, 125 °C with cap high, where Rf·Cf is longest.
