@@ -13,8 +13,8 @@ from .sizing.csa import spice_number
 TEMPLATE = Path(__file__).resolve().parent / "templates" / "datasheet.md.j2"
 TYPICAL = "tt_1v80_27"
 # Paths whose last commit is the design that a sign-off run judged
-DESIGN_PATHS = ("designs/csa/csa.spice", "designs/csa/layout", "designs/layout", "benches/csa", "signoff",
-                "lef/csa.lef", "tests/faults")
+DESIGN_PATHS = ("designs/csa/csa.spice", "designs/csa/layout", "designs/layout", "benches/csa", "signoff/csa.toml",
+                "signoff/csa.limits.toml", "lef/csa.lef", "tests/faults")
 TABLE_COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
 CHARACTERISATION = ("commit", "baseline", "linear_range", "pileup", "plots")
 
