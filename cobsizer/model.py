@@ -12,8 +12,8 @@ import numpy as np
 
 from . import kit
 from .equations import thermal_voltage
-from .opcheck import (CELL, PORTS, Match, OpcheckError, match_devices, match_extracted, probe, read_netlist,
-                      read_sizing, read_text, terminal_key)
+from .opcheck import (CELL, Match, OpcheckError, PORTS, halves, match_devices, match_extracted, probe,
+                      read_netlist, read_sizing, read_text, terminal_key)
 from .spice import CAP_MODELS, subckt_body
 
 GENERATOR = "cobsizer model csa"
@@ -122,20 +122,6 @@ def netlist_digest(text, cell=CELL):
 
 
 # CELL
-
-def halves(sized):
-    """Names of the sized transistors grouped by model and nets, under the name each group shares."""
-    groups = {}
-    for name, device in sized.items():
-        groups.setdefault(terminal_key(device["model"], device["nets"]), []).append(name)
-    named = {}
-    for names in groups.values():
-        shared = os.path.commonprefix(names) if len(names) > 1 else names[0]
-        if not shared or shared in named:
-            raise ModelError(f"{' and '.join(names)} share model and nets but no name")
-        named[shared] = names
-    return named
-
 
 def match_cell(sized, transistors):
     """Every device's fingers, the halves of a split device joined, by name on a schematic netlist

@@ -264,6 +264,40 @@ def match_extracted(sized, transistors):
     return {name: Match(name, found) for name, found in fingers.items()}, dummies
 
 
+def halves(sized):
+    """Names of the sized transistors grouped by model and nets, under the name each group shares,
+    because the halves of a device drawn in parts cannot be told apart in an extracted netlist."""
+    groups = {}
+    for name, device in sized.items():
+        groups.setdefault(terminal_key(device["model"], device["nets"]), []).append(name)
+    named = {}
+    for names in groups.values():
+        shared = os.path.commonprefix(names) if len(names) > 1 else names[0]
+        if not shared or shared in named or (len(names) > 1 and shared in sized):
+            raise OpcheckError(f"{' and '.join(names)} share model and nets but no name")
+        named[shared] = names
+    return named
+
+
+def joined(sized):
+    """The sized transistors with the halves of each device joined: widths, fingers, currents and
+    transconductances add, at the corners that every half predicts."""
+    result = {}
+    for shared, names in halves(sized).items():
+        parts = [sized[name] for name in names]
+        if len(parts) == 1:
+            result[shared] = parts[0]
+            continue
+        if len({part["l"] for part in parts}) != 1:
+            raise OpcheckError(f"{' and '.join(names)} share model and nets but not their length")
+        common = set.intersection(*(set(part["points"]) for part in parts))
+        points = {corner: {quantity: sum(part["points"][corner][quantity] for part in parts)
+                           for quantity in QUANTITIES} for corner in common}
+        result[shared] = dict(parts[0], w=sum(part["w"] for part in parts), nf=sum(part["nf"] for part in parts),
+                              points=points)
+    return result
+
+
 def match_devices(sized, transistors):
     """Matches by instance name on a schematic netlist, and by model and nets on an extracted one."""
     if any(transistor.name[1:] in sized for transistor in transistors):
@@ -582,6 +616,8 @@ def run(sizing_path, netlist_path, limits_path, pending_path, corner_names=None,
         raise OpcheckError(f"{netlist_path}: {CELL} has ports {' '.join(ports)}, the testbench drives "
                            f"{' '.join(PORTS)}")
     rows = check_rows(read_pending(read_text(pending_path, "pending file")))
+    if not any(transistor.name[1:] in sized for transistor in transistors):
+        sized = joined(sized)
     matches, dummies, mode = match_devices(sized, transistors)
 
     held = [name for name, device in sized.items() if device["points"]]

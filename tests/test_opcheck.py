@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from cobsizer.opcheck import (Comparison, Match, OpcheckError, Transistor, check_rows, is_dummy, listing_row,
+from cobsizer.opcheck import (Comparison, Match, OpcheckError, Transistor, check_rows, is_dummy, joined, listing_row,
                               match_by_name, match_devices, match_extracted, parse_output, probes, read_corners,
                               read_netlist, read_pending, read_sizing, simulated_points, size_notes, table,
                               unused_rows, verdict, worst)
@@ -286,3 +286,33 @@ def test_opcheck_runs_at_the_sizing_point(tmp_path):
     rows = [line.split() for line in lines if line.strip().startswith("tt_1v80_27")]
     assert len(rows) >= 10 and all(row[-1] in ("%", "id", "gm") for row in rows)
     assert lines[-1].startswith(("opcheck: PASS", "opcheck: OPEN"))
+
+
+# HALVES ON AN EXTRACTED NETLIST
+def halved(sized, name):
+    """The sizing with NAME drawn as two halves a and b, each with half the width and current."""
+    split = {key: value for key, value in sized.items() if key != name}
+    whole = sized[name]
+    points = {corner: {quantity: value / 2 for quantity, value in point.items()} for corner, point in whole["points"].items()}
+    for half in ("a", "b"):
+        split[name + half] = dict(whole, w=whole["w"] / 2, points=points)
+    return split
+
+
+def test_halves_are_joined_before_an_extracted_netlist_is_matched(sized):
+    with pytest.raises(OpcheckError, match="cannot be told apart"):
+        match_extracted(halved(sized, "M10"), read_netlist(case("opcheck_extracted_m10_fingers.spice"))[1])
+    joined_sizing = joined(halved(sized, "M10"))
+    assert set(joined_sizing) == set(sized)
+    assert joined_sizing["M10"]["w"] == pytest.approx(sized["M10"]["w"])
+    corner = next(iter(sized["M10"]["points"]))
+    assert joined_sizing["M10"]["points"][corner]["gm"] == pytest.approx(sized["M10"]["points"][corner]["gm"])
+    matches, _ = extracted(joined_sizing)
+    assert matches["M10"].w == pytest.approx(sized["M10"]["w"], rel=0.01)
+
+
+def test_halves_of_unequal_length_fail(sized):
+    split = halved(sized, "M10")
+    split["M10b"] = dict(split["M10b"], l=split["M10b"]["l"] * 2)
+    with pytest.raises(OpcheckError, match="not their length"):
+        joined(split)
