@@ -95,13 +95,15 @@ Findings of the plan review
        test_dr7_run_without_the_kit_initialisation_fails_the_build, with
        tests/faults/spice_init_without_hsa.patch. tests/test_opcheck.py: an extracted case netlist
        with M10 split into two fingers and a dummy sums to M10 within 1 %, and one with M10 missing
-       fails.
+       fails. The pair is drawn in halves that share model and nets, and opcheck joins them
+       before it matches an extracted netlist (test_halves_are_joined_before_an_extracted_netlist_is_matched);
+       on the extracted cell of commit f5be201, 6 of 390 figures miss, all listed.
    * - DR8
      - Noise at every table point costs an hour and a half.
      - medium
      - Noise on a coarse subgrid, stored as its own table.
      - tests/test_tables.py: test_dr8_noise_point_matches_a_fresh_noise_deck (1 kHz, 1 MHz and
-       1 GHz within 1 %). `make tables` took 191 s on 2 cores, as the README records.
+       1 GHz within 1 %). `make tables` took 191 s on 2 cores, as the design notes record.
 
 Cases of the second review
 --------------------------
@@ -119,13 +121,13 @@ Cases of the second review
        stage connected.
      - The largest load of the next stage and its wiring is stated as 50 fF on out. Every
        testbench places it, and designs/csa/choices.toml carries both ends, 10 and 50 fF.
-     - The four testbenches in benches/csa. The worst rise time with the load is in the README.
+     - The four testbenches in benches/csa. The worst rise time with the load is in the datasheet.
    * - C2
      - make corners was planned with the shortest testbench only, which measures no peak, rise,
        return or ENC, so a crossing outside the 13 corners that misses a row goes unseen.
      - make corners runs the step, noise and loop testbenches at all 135 crossings and fails when
        a binding row is missed at any of them.
-     - make corners, outside CI. Its last run and worst crossings are in the README, and
+     - make corners, outside CI. Its last run and worst crossings are in the design notes, and
        tests/test_crossings.py holds the list of crossings.
    * - C3
      - The bandgap is held to a window predicted before layout, and a CSA that passes at one exact
@@ -160,7 +162,7 @@ would, found these faults in the sizing tool after v1 was signed off.
      - tests/test_loop_pulse.py: hand cases of the two-pole loop, the ideal deck at four settings
        within 2 % (a fifth, a ringing loop whose undershoot sits at the band's edge, is a listed
        miss at 2.3 %), and the planted tests/faults/pulse_without_common_source.patch, on which
-       the decks miss by 27 to 31 %. The README's sizing table, every row within 10 % of the
+       the decks miss by 27 to 31 %. The design notes' sizing table, every row within 10 % of the
        sign-off but the supply rejection.
    * - S2
      - The parallel noise took I10 + I12 + I16/4, where the tail splits into the input as

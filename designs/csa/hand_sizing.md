@@ -204,7 +204,7 @@ peak is smaller by it.
 | highest pulse rate with the growth within 5 % | 1/T | | 2.72 MHz | 2.82 MHz |
 | growth at long spacings | −2·Cf·gm12/(gm10·Cg13) | Cf = 10 fF, gm12 = 81 nS, gm10 = 130 nS, Cg13 = 1.18 pF | −1.1 % | −1.1 % at 1200 ns |
 
-The extracted figures come from `make characterise` on commit 5ddf237, whose pileup testbench sweeps
+The extracted figures come from `make characterise` on commit f5be201, whose pileup testbench sweeps
 23 spacings from 100 to 1200 ns and interpolates the edge between 350 and 400 ns. The residue does
 not fall as one exponential. Its decay shortens from 133 ns between 100 and 150 ns to 80 ns between
 300 and 350 ns, because the slow pair is complex and the pulse turns toward its undershoot. The
@@ -275,4 +275,4 @@ decide the margins after extraction.
   ss_rclow_1v62_125 grew from 400 to 674 ns. Up to about 10 fF the pole only delays the discharge
   and raises the peak.
 
-The results after extraction are in the README.
+The results after extraction are in the datasheet and the design notes.
