@@ -1,12 +1,12 @@
 import json
 import math
 import subprocess
-import tomllib
 from pathlib import Path
 
 import jinja2
 import pandas as pd
 
+from . import kit
 from .kit import corner_tables
 from .sizing.csa import spice_number
 
@@ -36,13 +36,7 @@ def read_json(path, what):
 
 
 def read_toml(path, what):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except OSError as error:
-        raise DatasheetError(f"cannot read {what} {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{what} {path} is not TOML ({error})") from None
+    return kit.read_toml(path, what, DatasheetError)
 
 
 def number(value, where):

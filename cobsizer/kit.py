@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 KIT = "sky130A"
@@ -87,6 +88,17 @@ def mim_parameters(cap, kit_name=KIT):
     if set(found) != {"ca", "dw"}:
         raise KitError(f"{path.name} does not give sw_cap_mim_ca and sw_cap_mim_dw in the form the model uses")
     return found["ca"], found["dw"] * 1e6
+
+
+def read_toml(path, what, error):
+    """A TOML file, or ERROR with one line naming what it was meant to be."""
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except OSError as reason:
+        raise error(f"cannot read {what} {path}: {reason.strerror}") from None
+    except tomllib.TOMLDecodeError as reason:
+        raise error(f"{what} {path} is not TOML ({reason})") from None
 
 
 def corner_tables(limits, where, error):

@@ -4,7 +4,6 @@ from concurrent.futures import ThreadPoolExecutor
 import math
 import re
 import subprocess
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -44,13 +43,7 @@ class SizingError(Exception):
 # INPUTS
 
 def read_toml(path, what):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except OSError as error:
-        raise SizingError(f"cannot read {what} {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{what} {path} is not TOML ({error})") from None
+    return kit.read_toml(path, what, SizingError)
 
 
 def corners_of(limits, path):
