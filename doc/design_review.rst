@@ -83,7 +83,7 @@ Findings of the plan review
      - high
      - 13 explicit corners; short testbenches; the full crossing sweep outside CI.
      - .ci/run prints every stage's time, the total and the count of ngspice runs. A fresh clone
-       on 2 cores took 268 s with 173 ngspice runs, as the README records.
+       on 2 cores took 1272 s with 186 ngspice runs (commit 1eff8a1), as the README records.
    * - DR7
      - Run folders without the kit's ngspice initialisation give a 13 % different current for a
        two-finger device; opcheck by name fails on extracted netlists.

@@ -50,7 +50,10 @@ and this package), so nothing has to be installed by hand.
 | `make test` | the transistor tables, pytest, the operating-point check, the layout check, then `signoff run signoff/csa.toml`, then the open items of signoff/pending |
 
 `.ci/run` adds only Debian's packages that make needs and xschem's folder in HOME, makes the
-netlist and the layout from source and calls `make test`. On 2 cores it took CI_TIME.
+netlist and the layout from source and calls `make test`. On 2 cores, in a fresh clone of commit
+1eff8a1 with an empty HOME, it took 1272 s: 47 s for the Python environment and 1222 s for `make
+test`, of which 501 s were pytest (322 passed and 3 listed misses) and the rest the sign-off with
+186 ngspice runs.
 
 ## Tools
 
