@@ -158,6 +158,14 @@ corners: layout $(PYTHON_READY)
 characterise: layout $(PYTHON_READY)
 	$(PYTHON) -m cobsizer.cli characterise csa
 
+# BANDGAP DEVICES
+# VBE of both pnp sizes and res_xhigh_po at the 13 corners, as ngspice runs them and under the
+# resistor's stated temperature law, for the bandgap's sizing.
+.PHONY: devices
+
+devices: $(PYTHON_READY)
+	$(PYTHON) -m cobsizer.cli characterise bandgap
+
 # DATASHEET
 # Written from the last sign-off of this tree and the characterisation. The run's files and the
 # design's commit are kept in tests/cases/datasheet, from which a test writes the datasheet again.

@@ -1,6 +1,4 @@
 import argparse
-import os
-import subprocess
 import tempfile
 import time
 from pathlib import Path
@@ -12,13 +10,7 @@ from .tables import LENGTHS, VSB, TableError, deck, device_vectors, read_raw
 
 
 def sweeps(folder, text):
-    folder.mkdir(parents=True)
-    kit.write_spice_init(folder)
-    (folder / "deck.sp").write_text(text)
-    result = subprocess.run([kit.ngspice(), "-b", "deck.sp"], cwd=folder, stdout=subprocess.DEVNULL,
-                            stderr=subprocess.DEVNULL, stdin=subprocess.DEVNULL, env={**os.environ, "HOME": str(folder)})
-    if result.returncode != 0:
-        raise TableError(f"ngspice exited with {result.returncode} in {folder}")
+    kit.run_ngspice(folder, text, f"in {folder.name}", TableError)
     return read_raw(folder / "sweep.raw")
 
 

@@ -1,7 +1,17 @@
 import argparse
+import importlib
 import sys
+from pathlib import Path
 
+from .blocks import BLOCKS, BlockError, block
 from .spice import NetlistError
+
+
+def _block(args):
+    try:
+        return block(args.block)
+    except BlockError as error:
+        raise SystemExit(f"cobsizer: {args.command}: {error}")
 
 
 def _layout_params(args):
@@ -19,9 +29,10 @@ def _layout_params(args):
 
 def _crossings(args):
     from .crossings import crossings_config
+    described = _block(args)
     try:
         with open(args.limits) as handle:
-            text, count = crossings_config(handle.read(), args.config)
+            text, count = crossings_config(handle.read(), args.config, described)
     except OSError as error:
         raise SystemExit(f"cobsizer: cannot read {args.limits}: {error.strerror}")
     except (KeyError, ValueError) as error:
@@ -70,30 +81,39 @@ def _window(args):
 
 
 def _size(args):
-    from .sizing import csa
-    if args.block != "csa":
-        raise SystemExit(f"cobsizer: size: no sizing for block {args.block}; the tool sizes csa")
+    described = _block(args)
+    if not described.sizing:
+        sized = " and ".join(name for name, other in BLOCKS.items() if other.sizing)
+        raise SystemExit(f"cobsizer: size: no sizing for block {described.cell}; the tool sizes {sized}")
+    sizing = importlib.import_module(f"cobsizer.sizing.{described.sizing}")
     try:
-        for line in csa.run(args.limits, args.choices, args.config, args.tables, args.out, args.jobs):
+        for line in sizing.run(args.limits or described.limits, args.choices or described.choices,
+                               args.config or described.configuration, args.tables, args.out or described.sizing_file,
+                               args.jobs):
             print(line)
-    except csa.SizingError as error:
+    except sizing.SizingError as error:
         raise SystemExit(f"cobsizer: size: {error}")
 
 
 def _render(args):
     from .render import RenderError, render
+    described = _block(args)
+    benches = args.benches or described.bench_folder
     try:
-        paths = render(args.sizing, args.templates, args.schematic, args.benches)
+        paths = render(args.sizing or described.sizing_file, args.templates, args.schematic, benches, described)
     except RenderError as error:
         raise SystemExit(f"cobsizer: render: {error}")
-    print(f"render: wrote {paths[0]} and {len(paths) - 1} testbenches in {args.benches}")
+    print(f"render: wrote {paths[0]} and {len(paths) - 1} testbenches in {benches}")
 
 
 def _opcheck(args):
     from .kit import KitError
     from .opcheck import OpcheckError, run
+    described = _block(args)
     try:
-        lines, unlisted = run(args.sizing, args.netlist, args.limits, args.pending, args.corners, args.out, args.jobs)
+        lines, unlisted = run(args.sizing or described.sizing_file, args.netlist or described.netlist,
+                              args.limits or described.limits, args.pending, args.corners,
+                              args.out or Path("build/opcheck") / described.cell, args.jobs, described)
     except (OpcheckError, KitError) as error:
         raise SystemExit(f"cobsizer: opcheck: {error}")
     print("\n".join(lines))
@@ -113,11 +133,12 @@ def _datasheet(args):
 
 
 def _layoutcheck(args):
+    described = _block(args)
     try:
         from .layoutcheck import run
     except ImportError as error:
         raise SystemExit(f"layout: FAIL, the check cannot run without klayout.db ({error})")
-    lines, passed = run(args.gds, args.cell)
+    lines, passed = run(args.gds or f"build/gds/{described.cell}.gds", args.cell, described)
     print("\n".join(lines))
     if not passed:
         raise SystemExit(1)
@@ -137,19 +158,31 @@ def _model(args):
 
 
 def _characterise(args):
+    if args.block == "bandgap":
+        from .devices import DeviceError, run
+        from .kit import KitError
+        currents = args.currents_ua and [current * 1e-6 for current in args.currents_ua]
+        try:
+            lines = run(args.limits or "signoff/bandgap.limits.toml", args.out or "build/devices", args.temps,
+                        currents, args.lengths, args.jobs, args.kit)
+        except (DeviceError, KitError) as error:
+            raise SystemExit(f"cobsizer: characterise bandgap: {error}")
+        print("\n".join(lines))
+        return
     from .characterise import CharacteriseError, run
     if args.block != "csa":
         raise SystemExit(f"cobsizer: characterise: no characterisation for block {args.block}; "
-                         "the tool characterises csa")
+                         "the tool characterises csa and bandgap")
     try:
-        lines = run(".", args.sizing, args.limits, args.config, args.out, args.plots, args.jobs)
+        lines = run(".", args.sizing, args.limits or "signoff/csa.limits.toml", args.config,
+                    args.out or "build/datasheet", args.plots, args.jobs)
     except CharacteriseError as error:
         raise SystemExit(f"cobsizer: characterise: {error}")
     print("\n".join(lines))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="cobsizer", description="Sizing and views of the SKY130 pixel CSA.")
+    parser = argparse.ArgumentParser(prog="cobsizer", description="Sizing and views of the SKY130 pixel's blocks.")
     commands = parser.add_subparsers(dest="command", required=True)
 
     layout = commands.add_parser("layout-params", help="device sizes and nets of a netlist as a Tcl dict")
@@ -159,7 +192,8 @@ def main(argv=None):
 
     crossings = commands.add_parser("crossings", help="signoff configuration with every crossing of the ranges")
     crossings.add_argument("limits")
-    crossings.add_argument("--config", default="signoff/csa.toml")
+    crossings.add_argument("--block", default="csa")
+    crossings.add_argument("--config", help="the sign-off configuration to include (default: the block's)")
     crossings.set_defaults(run=_crossings)
 
     from .kit import CORNERS, KIT
@@ -175,28 +209,31 @@ def main(argv=None):
 
     size = commands.add_parser("size", help="size a block from the specification, the tables and the choices")
     size.add_argument("block")
-    size.add_argument("--limits", default="signoff/csa.limits.toml")
-    size.add_argument("--choices", default="designs/csa/choices.toml")
-    size.add_argument("--config", default="signoff/csa.toml", help="the sign-off configuration with the project's own rows")
+    size.add_argument("--limits", help="default: signoff/<block>.limits.toml")
+    size.add_argument("--choices", help="default: designs/<block>/choices.toml")
+    size.add_argument("--config", help="the sign-off configuration with the project's own rows "
+                                       "(default: signoff/<block>.toml)")
     size.add_argument("--tables", default="build/tables")
-    size.add_argument("--out", default="designs/csa/sizing.json")
+    size.add_argument("--out", help="default: designs/<block>/sizing.json")
     size.add_argument("--jobs", type=int, default=5)
     size.set_defaults(run=_size)
 
-    render = commands.add_parser("render", help="schematic and testbenches of the CSA from its sizing")
-    render.add_argument("--sizing", default="designs/csa/sizing.json")
-    render.add_argument("--templates", help="template folder (default: the templates of the package)")
-    render.add_argument("--schematic", default="designs/csa/csa.sch")
-    render.add_argument("--benches", default="benches/csa", help="folder of the testbenches")
+    render = commands.add_parser("render", help="schematic and testbenches of a block from its sizing")
+    render.add_argument("block", nargs="?", default="csa")
+    render.add_argument("--sizing", help="default: designs/<block>/sizing.json")
+    render.add_argument("--templates", help="template folder (default: the block's templates in the package)")
+    render.add_argument("--schematic", help="default: designs/<block>/<block>.sch")
+    render.add_argument("--benches", help="folder of the testbenches (default: benches/<block>)")
     render.set_defaults(run=_render)
 
     opcheck = commands.add_parser("opcheck", help="ngspice operating points held against sizing.json")
-    opcheck.add_argument("--sizing", default="designs/csa/sizing.json")
-    opcheck.add_argument("--netlist", default="designs/csa/csa.spice")
-    opcheck.add_argument("--limits", default="signoff/csa.limits.toml")
+    opcheck.add_argument("block", nargs="?", default="csa")
+    opcheck.add_argument("--sizing", help="default: designs/<block>/sizing.json")
+    opcheck.add_argument("--netlist", help="default: designs/<block>/<block>.spice")
+    opcheck.add_argument("--limits", help="default: signoff/<block>.limits.toml")
     opcheck.add_argument("--pending", default="signoff/pending")
     opcheck.add_argument("--corners", nargs="+", help="corner names of the limits (default: all)")
-    opcheck.add_argument("--out", default="build/opcheck", help="run folders, one per process corner")
+    opcheck.add_argument("--out", help="run folders, one per process corner (default: build/opcheck/<block>)")
     opcheck.add_argument("--jobs", type=int, default=0, help="process corners run at once (default: all)")
     opcheck.set_defaults(run=_opcheck)
 
@@ -217,8 +254,9 @@ def main(argv=None):
     datasheet.set_defaults(run=_datasheet)
 
     layoutcheck = commands.add_parser("layoutcheck", help="layout checks of the GDS, from its own shapes and labels")
-    layoutcheck.add_argument("gds", nargs="?", default="build/gds/csa.gds")
-    layoutcheck.add_argument("--cell", default="csa")
+    layoutcheck.add_argument("gds", nargs="?", help="default: build/gds/<block>.gds")
+    layoutcheck.add_argument("--block", default="csa")
+    layoutcheck.add_argument("--cell", help="top cell (default: the block's)")
     layoutcheck.set_defaults(run=_layoutcheck)
 
     model = commands.add_parser("model", help="corner table of the Verilog-A model from the extracted cell")
@@ -231,14 +269,22 @@ def main(argv=None):
     model.add_argument("--jobs", type=int, default=4, help="corners run at once")
     model.set_defaults(run=_model)
 
-    characterise = commands.add_parser("characterise", help="datasheet figures and plots of the extracted cell")
-    characterise.add_argument("block")
+    characterise = commands.add_parser("characterise", help="datasheet figures and plots of the extracted CSA (csa), "
+                                       "or the bandgap's pnp and resistor over the corners (bandgap)")
+    characterise.add_argument("block", help="csa or bandgap")
     characterise.add_argument("--sizing", default="designs/csa/sizing.json")
-    characterise.add_argument("--limits", default="signoff/csa.limits.toml")
+    characterise.add_argument("--limits", help="corners (default: signoff/csa.limits.toml or signoff/bandgap.limits.toml)")
     characterise.add_argument("--config", default="signoff/csa.toml", help="the sign-off configuration to include")
-    characterise.add_argument("--out", default="build/datasheet")
+    characterise.add_argument("--out", help="output folder (default: build/datasheet or build/devices)")
     characterise.add_argument("--plots", default="designs/csa/plots")
     characterise.add_argument("--jobs", type=int, default=4, help="ngspice runs at once, one thread each")
+    characterise.add_argument("--temps", nargs="+", type=float,
+                              help="bandgap: temperatures in °C (default: -40 to 125 in steps of 5, and 27)")
+    characterise.add_argument("--currents-ua", nargs="+", type=float,
+                              help="bandgap: emitter currents in uA (default: 0.1 0.3 1 3)")
+    characterise.add_argument("--lengths", nargs="+", type=float,
+                              help="bandgap: lengths in um of sky130_fd_pr__res_xhigh_po_0p35 (default: 10 100)")
+    characterise.add_argument("--kit", default=KIT)
     characterise.set_defaults(run=_characterise)
 
     args = parser.parse_args(argv)

@@ -1,5 +1,7 @@
 import tomllib
 
+from .blocks import CSA
+
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typical", "low", "high")
 SUPPLIES = (1.62, 1.8, 1.98)
@@ -21,11 +23,11 @@ def crossings():
                     yield process, passive, vdd, temp
 
 
-def crossings_config(limits_text, config="signoff/csa.toml"):
-    """A signoff configuration that adds every crossing of the ranges not already a locked corner."""
+def crossings_config(limits_text, config=None, block=CSA):
+    """A signoff configuration of the block that adds every crossing of the ranges not already a locked corner."""
     limits = tomllib.loads(limits_text)
     locked = {(c["process"], c.get("cap", "typical"), float(c["vdd"]), int(c["temp"])) for c in limits["corner"]}
-    lines = [f'include = "{config}"', 'name = "csa-crossings"']
+    lines = [f'include = "{config or block.configuration.as_posix()}"', f'name = "{block.cell}-crossings"']
     count = 0
     for process, passive, vdd, temp in crossings():
         if (process, passive, vdd, temp) in locked:

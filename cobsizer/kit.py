@@ -68,6 +68,42 @@ def write_spice_init(folder):
     (Path(folder) / ".spiceinit").write_text(SPICE_INIT)
 
 
+# NGSPICE RUNS
+# what ngspice prints once it has taken ngbehavior=hsa
+INITIALISED = "Compatibility modes selected: hs"
+
+
+# ngspice reads .spiceinit from its working folder, and from HOME when there is none, so HOME is
+# pointed at the run folder as well and a user's own initialisation can never take part.
+def run_ngspice(folder, deck, what, error=KitError):
+    """Run DECK as FOLDER/deck.sp under the kit's initialisation and return what ngspice printed.
+    A failed run raises ERROR with one line, which WHAT completes, as in "at tt"."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("ngspice.out", "ngspice.err"):
+        (folder / name).unlink(missing_ok=True)
+    write_spice_init(folder)
+    (folder / "deck.sp").write_text(deck)
+
+    try:
+        result = subprocess.run([ngspice(), "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                errors="replace", stdin=subprocess.DEVNULL,
+                                env={**os.environ, "HOME": str(folder.resolve())})
+    except OSError as reason:
+        raise error(f"cannot run ngspice {what}: {reason.strerror}") from None
+    (folder / "ngspice.out").write_text(result.stdout)
+    (folder / "ngspice.err").write_text(result.stderr)
+
+    if result.returncode != 0:
+        said = [line.strip() for line in (result.stderr + result.stdout).splitlines()
+                if line.lower().startswith("error")]
+        cause = f" after '{said[0]}'" if said else ""
+        raise error(f"ngspice exited with {result.returncode} {what}{cause}, see {folder / 'ngspice.err'}")
+    if INITIALISED not in result.stdout:
+        raise error(f"ngspice did not take the kit's initialisation from {folder / '.spiceinit'}")
+    return result.stdout
+
+
 # MIM CAPACITOR
 # The model of sky130_fd_pr__cap_mim_m3_1 takes ca and dw from the cap corner's parameter file, as
 # {nominal + corner_factor*step}; the corner factor is 1 in every section of the library.

@@ -1,7 +1,4 @@
-from .spice import parse_subckt
-
-TERMINALS = {"nfet": ("d", "g", "s", "b"), "pfet": ("d", "g", "s", "b"), "mim": ("top", "bottom"),
-             "res": ("r0", "r1", "sub")}
+from .spice import KIT_PREFIX, TERMINALS, parse_subckt
 
 
 def _tcl_word(value):
@@ -16,20 +13,12 @@ def tcl_dict(text, cell):
     lines = [f"ports {{{' '.join(ports)}}}"]
     entries = []
     for device in devices:
-        fields = {"type": device.kind}
+        fields = {"type": device.kind, "w": device.params["w"], "l": device.params["l"]}
         if device.kind in ("nfet", "pfet"):
-            fields["w"] = device.params["w"]
-            fields["l"] = device.params["l"]
             fields["nf"] = device.params["nf"]
             fields["finger_w"] = round(device.params["w"] / device.params["nf"], 6)
-            fields["model"] = device.model.removeprefix("sky130_fd_pr__")
-        elif device.kind == "res":
-            fields["w"] = device.params["w"]
-            fields["l"] = device.params["l"]
-            fields["model"] = device.model.removeprefix("sky130_fd_pr__")
-        else:
-            fields["w"] = device.params["w"]
-            fields["l"] = device.params["l"]
+        if device.kind != "mim":
+            fields["model"] = device.model.removeprefix(KIT_PREFIX)
         for terminal, net in zip(TERMINALS[device.kind], device.nets):
             fields[terminal] = net
         body = " ".join(f"{key} {_tcl_word(value)}" for key, value in fields.items())

@@ -3,6 +3,8 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from .blocks import CSA
+
 # LAYERS
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -14,10 +16,6 @@ LAYERS = {
 LABEL_LAYERS = {(67, 5): "li", (68, 5): "met1", (69, 5): "met2", (70, 5): "met3", (71, 5): "met4"}
 STACK = ["li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5"]
 
-INPUT_NET = "in"
-GROUND_NET = "vss"
-REFERENCE_NET = "vref"
-OUTPUT_NET = "out"
 GAP_SEARCH_UM = 0.25
 
 CENTROID_LIMIT_UM = 0.05
@@ -63,7 +61,10 @@ class Gate:
 # One extraction serves every check. The layout is flattened first, so that every net is a net of
 # the top cell and every device is found by its geometry, whatever cells the generator made.
 class Extraction:
-    def __init__(self, path, cell):
+    def __init__(self, path, cell, nets=None):
+        nets = nets or CSA.layout_nets
+        self.input_net, self.ground_net = nets["input"], nets["ground"]
+        self.output_net, self.pair_gate_net = nets["output"], nets["pair_gate"]
         if not os.path.isfile(path):
             raise LayoutError(f"cannot read {path}: no such file")
         self.layout = db.Layout()
@@ -89,12 +90,12 @@ class Extraction:
             if net is not None:
                 self.nets.setdefault(label.name, {})[net.cluster_id] = net
 
-        inputs = [label for label in self.labels if label.name == INPUT_NET]
+        inputs = [label for label in self.labels if label.name == self.input_net]
         if not inputs:
-            raise LayoutError(f"no label {INPUT_NET} on the label layers of li, met1, met2, met3 or met4")
+            raise LayoutError(f"no label {self.input_net} on the label layers of li, met1, met2, met3 or met4")
         self.input_label = inputs[0]
-        if INPUT_NET not in self.nets:
-            raise LayoutError(f"the label {INPUT_NET} at {self.point(inputs[0])} is on no {inputs[0].layer}")
+        if self.input_net not in self.nets:
+            raise LayoutError(f"the label {self.input_net} at {self.point(inputs[0])} is on no {inputs[0].layer}")
 
     def _labels(self):
         found = []
@@ -187,9 +188,10 @@ class Extraction:
         return self.region["diff"].interacting(self.gates())
 
     def input_device(self):
-        gates = self.n_gates().overlapping(self.net_shapes(INPUT_NET, "poly"))
+        gates = self.n_gates().overlapping(self.net_shapes(self.input_net, "poly"))
         if gates.is_empty():
-            raise CheckFailed(f"no nfet gate is on the net {INPUT_NET} labelled at {self.point(self.input_label)}")
+            raise CheckFailed(f"no nfet gate is on the net {self.input_net} labelled at "
+                              f"{self.point(self.input_label)}")
         return gates, self.islands().interacting(gates)
 
     # A gate's terminals are the diffusion pieces along its edges, probed in a strip of two
@@ -228,9 +230,9 @@ class Extraction:
     # via3 on Cf's top plate. The distance is taken in x and in y, a square around each cut.
     def input_ends(self):
         device = self.region["diff"] + self.region["poly"]
-        cuts = self.net_shapes(INPUT_NET, "licon").overlapping(device)
-        cuts += self.net_shapes(INPUT_NET, "mcon").overlapping(device)
-        cuts += self.net_shapes(INPUT_NET, "via3_plate")
+        cuts = self.net_shapes(self.input_net, "licon").overlapping(device)
+        cuts += self.net_shapes(self.input_net, "mcon").overlapping(device)
+        cuts += self.net_shapes(self.input_net, "via3_plate")
         reach = int(round(WIRE_END_UM / self.dbu))
         return cuts.merged().sized(reach)
 
@@ -289,7 +291,7 @@ def guard_ring(extraction):
 
     # The innermost ring is reported when no ring passes, because it is the one meant for M1.
     others = extraction.islands().not_interacting(gates)
-    ground = extraction.net_shapes(GROUND_NET, "tap")
+    ground = extraction.net_shapes(extraction.ground_net, "tap")
     innermost = None
     for *_, ring, hull in sorted(candidates, key=lambda candidate: candidate[:3]):
         problems = []
@@ -300,9 +302,9 @@ def guard_ring(extraction):
         if ground.overlapping(ring).is_empty():
             names = extraction.labels_on("tap", ring)
             net = f"the net {', '.join(names)}" if names else "no labelled net"
-            problems.append(f"is on {net}, not on {GROUND_NET}")
+            problems.append(f"is on {net}, not on {extraction.ground_net}")
         if not problems:
-            return f"the p+ tap ring {microns(ring.bbox())} on {GROUND_NET} holds M1 alone"
+            return f"the p+ tap ring {microns(ring.bbox())} on {extraction.ground_net} holds M1 alone"
         innermost = innermost or f"the p+ tap ring {microns(ring.bbox())} around M1 {' and '.join(problems)}"
     raise CheckFailed(innermost)
 
@@ -311,17 +313,17 @@ def guard_ring(extraction):
 # M11 is every nfet gate on out. M10 is every nfet gate on vref that shares a diffusion net with
 # M11, which is the source net ks, so that M9 on vref and the dummies are left out.
 def _pair(extraction):
-    missing = [net for net in (REFERENCE_NET, OUTPUT_NET) if net not in extraction.nets]
+    missing = [net for net in (extraction.pair_gate_net, extraction.output_net) if net not in extraction.nets]
     if missing:
         raise CheckFailed(f"no net labelled {' or '.join(missing)} on li or metal, so M10 and M11 cannot be found")
     n_gates = extraction.n_gates()
-    m11 = extraction.gates_on(OUTPUT_NET, n_gates)
+    m11 = extraction.gates_on(extraction.output_net, n_gates)
     if not m11:
-        raise CheckFailed(f"no nfet gate is on the net {OUTPUT_NET}, so M11 cannot be found")
+        raise CheckFailed(f"no nfet gate is on the net {extraction.output_net}, so M11 cannot be found")
     sources = frozenset().union(*(gate.terminals for gate in m11))
-    m10 = [gate for gate in extraction.gates_on(REFERENCE_NET, n_gates) if gate.terminals & sources]
+    m10 = [gate for gate in extraction.gates_on(extraction.pair_gate_net, n_gates) if gate.terminals & sources]
     if not m10:
-        raise CheckFailed(f"no nfet gate on {REFERENCE_NET} shares a source with M11 at "
+        raise CheckFailed(f"no nfet gate on {extraction.pair_gate_net} shares a source with M11 at "
                           f"{_boxes(extraction, m11)}, so M10 cannot be found")
 
     counts = [f"{name} has {len(gates)} gate{'s' if len(gates) != 1 else ''} at {_boxes(extraction, gates)}"
@@ -378,8 +380,9 @@ def _dummy(extraction, end, name, outer, along_x, n_gates):
     if not (db.Region(polygon) - n_gates).is_empty():
         problems.append("is not an nfet")
     nets = extraction.labels_on("poly", db.Region(polygon))
-    if GROUND_NET not in nets:
-        problems.append(f"is on {'the net ' + ', '.join(nets) if nets else 'no labelled net'}, not on {GROUND_NET}")
+    ground = extraction.ground_net
+    if ground not in nets:
+        problems.append(f"is on {'the net ' + ', '.join(nets) if nets else 'no labelled net'}, not on {ground}")
     if not _same_size(gate, outer):
         problems.append(f"has {_size(extraction, gate)}, not the {_size(extraction, outer)} of {name}")
     if problems:
@@ -436,7 +439,7 @@ def common_centroid(extraction):
     if not _same_size(m10[0], m11[0]):
         sizes = f"halves of M10 with {_size(extraction, m10[0])} and of M11 with {_size(extraction, m11[0])}"
     return (f"M10 and M11 centred at {extraction.coordinates(x10, y10)} and {extraction.coordinates(x11, y11)} "
-            f"in the row {order}, {sizes}, dummies on {GROUND_NET} at {_boxes(extraction, dummies)}")
+            f"in the row {order}, {sizes}, dummies on {extraction.ground_net} at {_boxes(extraction, dummies)}")
 
 
 # SHIELD
@@ -551,17 +554,18 @@ def _measure(run):
 
 
 def shield(extraction):
-    if GROUND_NET not in extraction.nets:
-        raise CheckFailed(f"no net labelled {GROUND_NET} on li or metal, so nothing can shield {INPUT_NET}")
+    ground = extraction.ground_net
+    if ground not in extraction.nets:
+        raise CheckFailed(f"no net labelled {ground} on li or metal, so nothing can shield {extraction.input_net}")
     reach = int(round(SHIELD_REACH_UM / extraction.dbu))
     ends = extraction.input_ends()
 
     # stretches
     stretches = []
     for layer, (below, above) in SHIELDED_LAYERS.items():
-        wire = extraction.net_shapes(INPUT_NET, layer)
-        beside = extraction.net_shapes(GROUND_NET, layer) + wire
-        cover = extraction.net_shapes(GROUND_NET, below) + extraction.net_shapes(GROUND_NET, above)
+        wire = extraction.net_shapes(extraction.input_net, layer)
+        beside = extraction.net_shapes(ground, layer) + wire
+        cover = extraction.net_shapes(ground, below) + extraction.net_shapes(ground, above)
         for polygon in wire.each():
             slabs = [_slab(part.bbox(), beside, cover, ends, reach) for part in polygon.decompose_trapezoids()]
             length, shielded, pieces = 0, 0, []
@@ -573,7 +577,7 @@ def shield(extraction):
             if length > 0:
                 stretches.append((layer, polygon.bbox(), length, shielded, pieces))
     if not stretches:
-        raise CheckFailed(f"{INPUT_NET} has no metal on met1 to met4 beyond {WIRE_END_UM:g} um of its "
+        raise CheckFailed(f"{extraction.input_net} has no metal on met1 to met4 beyond {WIRE_END_UM:g} um of its "
                           f"device contacts and Cf's plate, so its shield cannot be measured")
 
     # least shielded stretch
@@ -596,9 +600,11 @@ def shield(extraction):
 CHECKS = [("guard ring", guard_ring), ("common centroid", common_centroid), ("shield", shield)]
 
 
-def run(path, cell="csa"):
+def run(path, cell=None, block=CSA):
+    if not block.layout_nets:
+        return [f"layout: FAIL, block {block.cell} has no layout checks yet"], False
     try:
-        extraction = Extraction(path, cell)
+        extraction = Extraction(path, cell or block.cell, block.layout_nets)
     except LayoutError as error:
         return [f"layout: FAIL, {error}"], False
     except Exception as error:

@@ -1,9 +1,6 @@
 import hashlib
 import math
-import os
 import re
-import shlex
-import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,10 +8,14 @@ from pathlib import Path
 import numpy as np
 
 from . import kit
+from .blocks import CSA
 from .equations import thermal_voltage
-from .opcheck import (CELL, Match, OpcheckError, PORTS, halves, match_devices, match_extracted, probe,
+from .opcheck import (Match, OpcheckError, halves, match_devices, match_extracted, probe,
                       read_netlist, read_sizing, read_text, terminal_key)
-from .spice import CAP_MODELS, subckt_body
+from .spice import CAP_MODELS, read_device, subckt_body
+
+CELL = CSA.cell
+PORTS = CSA.port_names
 
 GENERATOR = "cobsizer model csa"
 CONDUCTANCE_FREQUENCY = 1e3
@@ -147,10 +148,9 @@ class Cell:
         missing = [name for name in HELD if name not in self.matches]
         if missing:
             raise ModelError(f"the sizing gives no {', '.join(missing)}, which the model characterises")
-        self.lines, self.feedback, self.coupling = {}, [], 0.0
+        self.feedback, self.coupling = [], 0.0
         for number, line in subckt_body(text, CELL, OpcheckError)[1]:
-            words = shlex.split(line)
-            self.lines[words[0]] = line
+            words = line.split()
             if words[0][0].lower() == "c":
                 if len(words) != 4:
                     raise ModelError(f"{where} line {number}: a wiring capacitor needs two nets and a value")
@@ -158,9 +158,9 @@ class Cell:
                 if {words[1], words[2]} == {"in", "out"}:
                     self.coupling += value
             elif words[0][0].lower() == "x":
-                positional = [word for word in words if "=" not in word]
-                if positional[-1] in CAP_MODELS and set(positional[1:3]) == {"in", "out"}:
-                    self.feedback.append(words[0])
+                device = read_device(line, number, OpcheckError)
+                if device.kind == "mim" and set(device.nets) == {"in", "out"}:
+                    self.feedback.append(device.instance)
         if not self.feedback:
             raise ModelError(f"{where}: no {' or '.join(CAP_MODELS)} between in and out, so no Cf")
         internal = {net for match in self.matches.values() for finger in match.fingers for net in finger.nets}
@@ -238,7 +238,7 @@ def cell_deck(cell, corner, netlist, bias, root):
 Vdd vdd 0 {corner['vdd']:g}
 Ib 0 ibias dc {bias['ibias']:g} ac 0
 Ik 0 ikrum dc {bias['ikrum']:g} ac 0
-Xdut in out vdd 0 ikrum ibias {CELL}
+Xdut {' '.join(CSA.bench_nets)} {CELL}
 {chr(10).join(holds)}
 .control
 op
@@ -262,8 +262,7 @@ def copy_lines(cell, name, voltages, tag):
         lines.append(f"{source} {tag}_{net} 0 dc {voltages[net]:.9g}" + (" ac 1" if net == drain else ""))
     lines.append(f"H{tag} {tag}_sense 0 V{tag}sense 1")
     for index, finger in enumerate(cell.matches[name].fingers):
-        words = shlex.split(cell.lines[finger.name])
-        params = [word for word in words if "=" in word]
+        params = [f"{key}={value}" for key, value in finger.parameters.items()]
         mapped = ["0" if net == "vss" else f"{tag}_{net}" for net in finger.nets]
         lines.append(f"X{tag}_{index} {' '.join(mapped)} {finger.model} {' '.join(params)}")
     return lines
@@ -291,28 +290,17 @@ def noise_deck(cell, corner, voltages, root):
 
 # RUNS
 
+# ngspice can report a failed analysis and still exit with 0, so its error lines fail the run too.
 def run_ngspice(folder, deck, what):
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.noise"):
         old.unlink()
-    kit.write_spice_init(folder)
-    (folder / "deck.sp").write_text(deck)
-    try:
-        result = subprocess.run([kit.ngspice(), "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                stdin=subprocess.DEVNULL, env={**os.environ, "HOME": str(folder.resolve())})
-    except OSError as error:
-        raise ModelError(f"cannot run ngspice for {what}: {error.strerror}") from None
-    (folder / "ngspice.out").write_text(result.stdout)
-    (folder / "ngspice.err").write_text(result.stderr)
-    errors = [line.strip() for line in (result.stdout + result.stderr).splitlines()
+    output = kit.run_ngspice(folder, deck, f"on {what}", ModelError)
+    errors = [line.strip() for line in (output + (folder / "ngspice.err").read_text()).splitlines()
               if line.lower().startswith(("error", "doanalyses", "warning from checkvalid"))]
-    if result.returncode != 0 or errors:
-        cause = f": {errors[0]}" if errors else ""
-        raise ModelError(f"ngspice failed on {what}{cause}, see {folder / 'deck.sp'}")
-    if "Compatibility modes selected: hs" not in result.stdout:
-        raise ModelError(f"ngspice did not take the kit's initialisation in {folder}")
-    return result.stdout
+    if errors:
+        raise ModelError(f"ngspice failed on {what}: {errors[0]}, see {folder / 'deck.sp'}")
+    return output
 
 
 def printed_values(text, names, what):

@@ -2,26 +2,22 @@ import json
 import math
 import os
 import re
-import shlex
-import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit
-from .spice import CAP_MODELS, MOS_MODELS, RES_MODELS, subckt_body
+from .blocks import CSA
+from .spice import KIT_PREFIX, kind_of, read_device, subckt_body
 
 TOLERANCE = 0.10
 SIZE_TOLERANCE = 0.01
 TEMPERATURE_TOLERANCE = 1e-3
 QUANTITIES = ("id", "gm")
 UNITS = {"id": "A", "gm": "S"}
-CELL = "csa"
-PORTS = ("in", "out", "vdd", "vss", "ikrum", "ibias")
 TOOL = "cobsizer"
 CHECK = "opcheck"
-TIMEOUT = 600
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
@@ -37,6 +33,7 @@ class Transistor:
     w: float
     l: float
     nf: int
+    parameters: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -67,7 +64,7 @@ class Comparison:
         self.deviation = (self.simulated - self.predicted) / self.predicted
         self.miss = abs(self.deviation) > TOLERANCE
 
-    def item(self, cell=CELL):
+    def item(self, cell=CSA.cell):
         return f"{cell}/{self.device}.{self.quantity}"
 
 
@@ -91,24 +88,26 @@ def positive(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
 
 
-def read_sizing(text, where="sizing.json"):
-    """The sized transistors by name, and the bias currents of the testbench."""
+def read_sizing(text, where="sizing.json", block=CSA):
+    """The sized transistors by name, and the currents that the testbench feeds the block's current inputs."""
     try:
         record = json.loads(text)
     except json.JSONDecodeError as error:
         raise OpcheckError(f"{where} is not JSON ({error})") from None
     devices = record.get("devices") if isinstance(record, dict) else None
     bias = record.get("bias") if isinstance(record, dict) else None
+    inputs = block.ports_of("current input")
     if not isinstance(devices, dict) or not devices:
         raise OpcheckError(f"{where} has no \"devices\" entry")
-    if not isinstance(bias, dict) or not all(positive(bias.get(key)) for key in ("ibias", "ikrum")):
-        raise OpcheckError(f"{where} gives no positive ibias and ikrum under \"bias\"")
+    if not isinstance(bias, dict) or not all(positive(bias.get(key)) for key in inputs):
+        raise OpcheckError(f"{where} gives no positive {' and '.join(inputs)} under \"bias\"")
     sized = {}
     for name, device in devices.items():
         model = device.get("model") if isinstance(device, dict) else None
-        if model in CAP_MODELS or model in RES_MODELS:
+        kind = kind_of(model) if isinstance(model, str) else None
+        if kind in ("mim", "res", "pnp"):
             continue
-        if model not in MOS_MODELS:
+        if kind not in ("nfet", "pfet"):
             raise OpcheckError(f"{where}: {name} has model {model}, which is not a device of the kit")
         nets = device.get("nets")
         if not isinstance(nets, list) or len(nets) != 4 or not all(isinstance(net, str) for net in nets):
@@ -132,7 +131,7 @@ def read_sizing(text, where="sizing.json"):
                        "l": float(device["l"]), "nf": int(device["nf"]), "points": points}
     if not sized:
         raise OpcheckError(f"{where} names no transistor of the kit")
-    return sized, {"ibias": float(bias["ibias"]), "ikrum": float(bias["ikrum"])}
+    return sized, {key: float(bias[key]) for key in inputs}
 
 
 def read_corners(text, names=None, where="limits"):
@@ -152,16 +151,8 @@ def read_corners(text, names=None, where="limits"):
 
 # NETLIST
 
-def size_value(text, where):
-    # Sizes are bare numbers in um, as both xschem and Magic write them for the kit.
-    value = text.strip().strip("'\"")
-    if not NUMBER.fullmatch(value):
-        raise OpcheckError(f"{where}: '{text}' is not a number in um")
-    return float(value)
-
-
-def read_netlist(text, cell=CELL):
-    """Ports of the cell and its transistors; kit capacitors, resistors and wiring parasitics are passed over."""
+def read_netlist(text, cell=CSA.cell):
+    """Ports of the cell and its transistors; the kit's other devices and wiring parasitics are passed over."""
     ports, body = subckt_body(text, cell, OpcheckError)
     transistors = []
     for number, line in body:
@@ -170,36 +161,11 @@ def read_netlist(text, cell=CELL):
             continue
         if keyword[0] != "x":
             raise OpcheckError(f"line {number}: {line.split()[0]} is neither a kit device nor a wiring parasitic")
-        transistor = instance(line, number)
-        if transistor:
-            transistors.append(transistor)
+        device = read_device(line, number, OpcheckError)
+        if device.kind in ("nfet", "pfet"):
+            transistors.append(Transistor(device.instance, device.model, tuple(device.nets), device.params["w"],
+                                          device.params["l"], device.params["nf"], device.parameters))
     return tuple(ports), transistors
-
-
-def instance(line, number):
-    try:
-        words = shlex.split(line)
-    except ValueError as error:
-        raise OpcheckError(f"line {number}: {error}") from None
-    positional = [word for word in words if "=" not in word]
-    params = {key.lower(): value for key, _, value in (word.partition("=") for word in words if "=" in word)}
-    name, model, nets = positional[0], positional[-1], tuple(positional[1:-1])
-    where = f"line {number} ({name})"
-    if model in CAP_MODELS or model in RES_MODELS:
-        return None
-    if model not in MOS_MODELS:
-        raise OpcheckError(f"{where}: {model} is not a kit device; flatten the netlist")
-    if len(nets) != 4:
-        raise OpcheckError(f"{where}: a transistor needs 4 nets, found {len(nets)}")
-    if "w" not in params or "l" not in params:
-        raise OpcheckError(f"{where}: W and L are both needed")
-    for key in ("m", "mult"):
-        if size_value(params.get(key, "1"), where) != 1:
-            raise OpcheckError(f"{where}: {key}={params[key]}; the check reads one instance per finger group")
-    nf = size_value(params.get("nf", "1"), where)
-    if nf < 1 or nf != int(nf):
-        raise OpcheckError(f"{where}: nf={params['nf']} is not a whole number of fingers")
-    return Transistor(name, model, nets, size_value(params["w"], where), size_value(params["l"], where), int(nf))
 
 
 # MATCHING
@@ -338,28 +304,32 @@ def probes(matches, held):
             for name in held for finger in matches[name].fingers for quantity in QUANTITIES]
 
 
+def testbench(block, bias):
+    """The block with a source on each supply and a current from the sizing into each current input."""
+    lines = []
+    for port in block.ports:
+        if port.kind == "supply":
+            lines.append(f"V{port.name} {port.name} 0 1.8")
+        elif port.kind == "current input":
+            lines.append(f"I{port.name} 0 {port.name} dc {bias[port.name]:g}")
+        elif port.kind == "current output":
+            raise OpcheckError(f"the check does not hold the current output {port.name} of {block.cell} yet")
+    return lines + [f"Xdut {' '.join(block.bench_nets)} {block.cell}"]
+
+
 # reset brings back 27 °C and the netlist's sources, so the temperature and the supply are set
 # after it. Plots are destroyed after each corner, so that a failed op prints nothing rather than
 # the previous corner's values.
-def deck(process, corners, netlist, bias, printed, root):
+def deck(process, corners, netlist, bias, printed, root, block=CSA):
     prints = [f"print {' '.join(printed[index:index + 2])}" for index in range(0, len(printed), 2)]
     steps = []
     for corner in corners:
-        steps += [f'echo "CORNER {corner["name"]}"', "reset", f"option temp={corner['temp']:g}",
-                  f"alter vdd dc={corner['vdd']:g}", "op", *prints, "destroy all", f'echo "END {corner["name"]}"']
-    steps = "\n".join(steps)
-    return f"""cobsizer operating points at {process}
-.lib {root / kit.LIBRARY} {process}
-.include {Path(netlist).resolve()}
-Vdd vdd 0 1.8
-Ib 0 ibias dc {bias['ibias']:g}
-Ik 0 ikrum dc {bias['ikrum']:g}
-Xdut in out vdd 0 ikrum ibias {CELL}
-.control
-{steps}
-.endc
-.end
-"""
+        steps += [f'echo "CORNER {corner["name"]}"', "reset", f"option temp={corner['temp']:g}"]
+        steps += [f"alter v{supply} dc={corner['vdd']:g}" for supply in block.ports_of("supply")]
+        steps += ["op", *prints, "destroy all", f'echo "END {corner["name"]}"']
+    return "\n".join([f"cobsizer operating points at {process}", f".lib {root / kit.LIBRARY} {process}",
+                      f".include {Path(netlist).resolve()}", *testbench(block, bias), ".control", *steps, ".endc",
+                      ".end"]) + "\n"
 
 
 # OUTPUT
@@ -413,29 +383,10 @@ def simulated_points(values, matches, held, corners):
 
 # SIMULATION
 
-def run_process(process, corners, netlist, bias, printed, folder):
+def run_process(process, corners, netlist, bias, printed, folder, block=CSA):
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in ("ngspice.out", "ngspice.err"):
-        (folder / name).unlink(missing_ok=True)
-    kit.write_spice_init(folder)
-    (folder / "deck.sp").write_text(deck(process, corners, netlist, bias, printed, kit.kit_root()))
-
-    # HOME points at the run folder, so that no .spiceinit of the user's is read.
-    try:
-        with open(folder / "ngspice.out", "w") as out, open(folder / "ngspice.err", "w") as err:
-            result = subprocess.run([kit.ngspice(), "-b", "deck.sp"], cwd=folder, stdout=out, stderr=err,
-                                    stdin=subprocess.DEVNULL, timeout=TIMEOUT,
-                                    env={**os.environ, "HOME": str(folder.resolve())})
-    except subprocess.TimeoutExpired:
-        raise OpcheckError(f"ngspice at {process} ran past {TIMEOUT} s, see {folder / 'deck.sp'}") from None
-    except OSError as error:
-        raise OpcheckError(f"cannot run ngspice at {process}: {error.strerror}") from None
-    if result.returncode != 0:
-        raise OpcheckError(f"ngspice exited with {result.returncode} at {process}, see {folder / 'ngspice.err'}")
-    text = (folder / "ngspice.out").read_text(errors="replace")
-    if "Compatibility modes selected: hs" not in text:
-        raise OpcheckError(f"ngspice did not take the kit's initialisation from {folder / '.spiceinit'}")
+    text = kit.run_ngspice(folder, deck(process, corners, netlist, bias, printed, kit.kit_root(), block),
+                           f"at {process}", OpcheckError)
     try:
         return parse_output(text, corners, printed)
     except OpcheckError as error:
@@ -445,7 +396,7 @@ def run_process(process, corners, netlist, bias, printed, folder):
         raise OpcheckError(f"{error}{cause}, see {folder / 'ngspice.out'}") from None
 
 
-def simulate(corners, netlist, bias, printed, out, jobs=0):
+def simulate(corners, netlist, bias, printed, out, jobs=0, block=CSA):
     """Values of every probe at every corner, from one ngspice run per process corner."""
     groups = {}
     for corner in corners:
@@ -453,7 +404,7 @@ def simulate(corners, netlist, bias, printed, out, jobs=0):
     kit.kit_root()
     kit.ngspice()
     with ThreadPoolExecutor(max_workers=max(1, jobs or len(groups))) as pool:
-        futures = [pool.submit(run_process, process, group, netlist, bias, printed, Path(out) / process)
+        futures = [pool.submit(run_process, process, group, netlist, bias, printed, Path(out) / process, block)
                    for process, group in groups.items()]
         values = {}
         for future in futures:
@@ -552,7 +503,7 @@ def table(comparisons, corners, matches):
     lines = [head]
     for device in devices:
         match = matches[device]
-        model = match.fingers[0].model.removeprefix("sky130_fd_pr__")
+        model = match.fingers[0].model.removeprefix(KIT_PREFIX)
         lengths = " and ".join(f"{length:g}" for length in match.lengths)
         instances = f" in {len(match.fingers)} instances" if len(match.fingers) > 1 else ""
         lines.append(f"{device} {model} W {match.w:g} L {lengths} nf {match.nf}{instances}")
@@ -573,24 +524,25 @@ def table(comparisons, corners, matches):
     return lines
 
 
-def miss_line(comparison, row, pending_name):
+def miss_line(comparison, row, pending_name, cell=CSA.cell):
     unit = UNITS[comparison.quantity]
-    line = (f"miss {comparison.item()} at {comparison.corner}: predicted {engineering(comparison.predicted, unit)}, "
-            f"simulated {engineering(comparison.simulated, unit)} ({percent(comparison.deviation)})")
+    line = (f"miss {comparison.item(cell)} at {comparison.corner}: "
+            f"predicted {engineering(comparison.predicted, unit)}, simulated {engineering(comparison.simulated, unit)} "
+            f"({percent(comparison.deviation)})")
     if row:
         line += f", listed in {pending_name} as {row.key}"
     return line
 
 
-def verdict(comparisons, rows, pending_name):
+def verdict(comparisons, rows, pending_name, cell=CSA.cell):
     """One line for each miss and each pending row with nothing under it, then the verdict."""
     lines, unlisted = [], 0
     misses = [comparison for comparison in comparisons if comparison.miss]
     for comparison in misses:
-        row = listing_row(comparison.item(), rows)
+        row = listing_row(comparison.item(cell), rows)
         unlisted += row is None
-        lines.append(miss_line(comparison, row, pending_name))
-    for row in unused_rows(rows, [miss.item() for miss in misses]):
+        lines.append(miss_line(comparison, row, pending_name, cell))
+    for row in unused_rows(rows, [miss.item(cell) for miss in misses]):
         lines.append(f"opcheck: {pending_name} line {row.line}, {row.key}, lists no miss at the corners run; "
                      f"drop it")
     devices = len({comparison.device for comparison in comparisons})
@@ -607,14 +559,15 @@ def verdict(comparisons, rows, pending_name):
 
 # RUN
 
-def run(sizing_path, netlist_path, limits_path, pending_path, corner_names=None, out="build/opcheck", jobs=0):
+def run(sizing_path, netlist_path, limits_path, pending_path, corner_names=None, out="build/opcheck", jobs=0,
+        block=CSA):
     """Lines to print and the number of misses that the pending file does not list."""
-    sized, bias = read_sizing(read_text(sizing_path, "sizing file"), str(sizing_path))
+    sized, bias = read_sizing(read_text(sizing_path, "sizing file"), str(sizing_path), block)
     corners = read_corners(read_text(limits_path, "limits"), corner_names, str(limits_path))
-    ports, transistors = read_netlist(read_text(netlist_path, "netlist"))
-    if ports != PORTS:
-        raise OpcheckError(f"{netlist_path}: {CELL} has ports {' '.join(ports)}, the testbench drives "
-                           f"{' '.join(PORTS)}")
+    ports, transistors = read_netlist(read_text(netlist_path, "netlist"), block.cell)
+    if ports != block.port_names:
+        raise OpcheckError(f"{netlist_path}: {block.cell} has ports {' '.join(ports)}, the testbench drives "
+                           f"{' '.join(block.port_names)}")
     rows = check_rows(read_pending(read_text(pending_path, "pending file")))
     if not any(transistor.name[1:] in sized for transistor in transistors):
         sized = joined(sized)
@@ -636,7 +589,7 @@ def run(sizing_path, netlist_path, limits_path, pending_path, corner_names=None,
     if unheld:
         lines.append(f"opcheck: {' '.join(unheld)} not held, {Path(sizing_path).name} predicts no id and gm for them")
 
-    values = simulate(corners, netlist_path, bias, probes(matches, held), out, jobs)
+    values = simulate(corners, netlist_path, bias, probes(matches, held), out, jobs, block)
     simulated = simulated_points(values, matches, held, corners)
     predicted = {name: sized[name]["points"] for name in held}
     comparisons = compare(predicted, simulated, corners)
@@ -646,6 +599,6 @@ def run(sizing_path, netlist_path, limits_path, pending_path, corner_names=None,
     lines += table(comparisons, corners, matches)
     lines.append("")
 
-    report, unlisted = verdict(comparisons, rows, pending_path)
+    report, unlisted = verdict(comparisons, rows, pending_path, block.cell)
     return lines + report, unlisted
 

@@ -5,23 +5,31 @@ from pathlib import Path
 import jinja2
 from jinja2 import meta
 
-TEMPLATES = Path(__file__).resolve().parent / "templates"
-SCHEMATIC = "csa.sch.j2"
-BENCHES = ("step", "loop", "noise", "leak", "supply")
-BIAS = ("ibias", "ikrum")
+from .blocks import CSA
+from .spice import KIT_PREFIX
+
 LOAD = ("cdet", "cload", "charge", "shaper_tau")
 LOAD_NAMES = ("cdet", "charge", "cload_max", "shaper_tau")
-KIT_PREFIX = "sky130_fd_pr__"
+BLOCK_NAME = "block"
 
-# Symbol in sky130_fd_pr/ and first letter of the instance name for each model
+# First letter of the instance name and symbol in sky130_fd_pr/ for each model. Every
+# res_xhigh_po width has a symbol of its own, and both pnp emitters share one symbol that takes
+# the model's name.
 SYMBOLS = {
     "sky130_fd_pr__nfet_01v8": ("M", "nfet_01v8.sym"),
     "sky130_fd_pr__pfet_01v8": ("M", "pfet_01v8.sym"),
     "sky130_fd_pr__pfet_01v8_hvt": ("M", "pfet_01v8_hvt.sym"),
     "sky130_fd_pr__cap_mim_m3_1": ("C", "cap_mim_m3_1.sym"),
     "sky130_fd_pr__res_xhigh_po_0p35": ("R", "res_xhigh_po_0p35.sym"),
+    "sky130_fd_pr__res_xhigh_po_0p69": ("R", "res_xhigh_po_0p69.sym"),
+    "sky130_fd_pr__res_xhigh_po_1p41": ("R", "res_xhigh_po_1p41.sym"),
+    "sky130_fd_pr__res_xhigh_po_2p85": ("R", "res_xhigh_po_2p85.sym"),
+    "sky130_fd_pr__res_xhigh_po_5p73": ("R", "res_xhigh_po_5p73.sym"),
+    "sky130_fd_pr__pnp_05v5_W0p68L0p68": ("Q", "pnp_05v5.sym"),
+    "sky130_fd_pr__pnp_05v5_W3p40L3p40": ("Q", "pnp_05v5.sym"),
 }
-SIZES = {"M": ("w", "l", "nf"), "C": ("w", "l"), "R": ("l",)}
+# The pnp's size is its model, so it takes no size of its own.
+SIZES = {"M": ("w", "l", "nf"), "C": ("w", "l"), "R": ("l",), "Q": ()}
 PREFIXES = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -93,10 +101,11 @@ def load_figures(record, path):
     return {"cdet": load["cdet"], "charge": load["charge"], "cload_max": max(cload), "shaper_tau": load["shaper_tau"]}
 
 
-def context(record, names, path):
-    devices = sorted(name for name in names if name not in BIAS and name not in LOAD_NAMES)
+def context(record, names, path, block=CSA):
+    bias = block.ports_of("current input")
+    devices = sorted(name for name in names if name not in bias and name not in LOAD_NAMES and name != BLOCK_NAME)
     missing = [name for name in devices if name not in record["devices"]]
-    missing += sorted(name for name in names if name in BIAS and name not in record["bias"])
+    missing += sorted(name for name in names if name in bias and name not in record["bias"])
     if missing:
         raise RenderError(f"{path}: no {', '.join(missing)}")
 
@@ -107,7 +116,7 @@ def context(record, names, path):
         except RenderError as error:
             raise RenderError(f"{path}: {error}") from None
 
-    for name in sorted(names & set(BIAS)):
+    for name in sorted(names & set(bias)):
         if not positive(record["bias"][name]):
             raise RenderError(f"{path}: bias {name} is {json.dumps(record['bias'][name])}, not a positive number")
         values[name] = record["bias"][name]
@@ -115,6 +124,8 @@ def context(record, names, path):
     if names & set(LOAD_NAMES):
         figures = load_figures(record, path)
         values.update((name, figures[name]) for name in names & set(LOAD_NAMES))
+    if BLOCK_NAME in names:
+        values[BLOCK_NAME] = block
     return values
 
 
@@ -124,17 +135,27 @@ def scaled(value, prefix):
 
 # RENDER
 
-def render(sizing, templates=None, schematic="designs/csa/csa.sch", benches="benches/csa"):
-    """Fill the templates from SIZING and write the schematic and the testbenches; return their paths."""
-    templates = Path(templates or TEMPLATES)
+def render(sizing, templates=None, schematic=None, benches=None, block=CSA):
+    """Fill the block's templates from SIZING and write the schematic and the testbenches; return their paths."""
+    templates = Path(templates or block.templates)
+    schematic = Path(schematic or block.schematic)
+    benches = Path(benches or block.bench_folder)
     record = read_sizing(sizing)
 
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(templates), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True, autoescape=False)
     environment.filters["scaled"] = scaled
-    jobs = [(SCHEMATIC, Path(schematic))] + [(f"{bench}.sp.j2", Path(benches) / f"{bench}.sp") for bench in BENCHES]
+    jobs = [(block.schematic_template, schematic)]
+    jobs += [(block.bench_template(bench), benches / f"{bench}.sp") for bench in block.benches]
+
+    # The templates themselves name the devices, currents and load figures they need, and so do the
+    # templates they include or import.
     trees = {}
-    for name, _ in jobs:
+    waiting = [name for name, _ in jobs]
+    while waiting:
+        name = waiting.pop(0)
+        if name in trees:
+            continue
         try:
             source = environment.loader.get_source(environment, name)[0]
             trees[name] = environment.parse(source, name)
@@ -142,10 +163,12 @@ def render(sizing, templates=None, schematic="designs/csa/csa.sch", benches="ben
             raise RenderError(f"no template {name} in {templates}") from None
         except jinja2.TemplateSyntaxError as error:
             raise RenderError(f"template {name}, line {error.lineno}: {error.message}") from None
-
-    # the templates themselves name the devices, currents and load figures they need
+        found = list(meta.find_referenced_templates(trees[name]))
+        if None in found:
+            raise RenderError(f"template {name} includes a template whose name is not written out")
+        waiting += found
     names = set().union(*(meta.find_undeclared_variables(tree) for tree in trees.values()))
-    values = context(record, names, sizing)
+    values = context(record, names, sizing, block)
 
     texts = []
     for name, path in jobs:

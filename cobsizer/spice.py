@@ -2,6 +2,8 @@ import re
 import shlex
 from dataclasses import dataclass, field
 
+KIT_PREFIX = "sky130_fd_pr__"
+
 
 class NetlistError(Exception):
     pass
@@ -15,10 +17,26 @@ MOS_MODELS = {
 CAP_MODELS = {
     "sky130_fd_pr__cap_mim_m3_1": "mim",
 }
-# Poly resistors of one fixed width, named by it.
+# Poly resistors of one fixed width, named by it, and the width in um
+RES_FAMILY = "sky130_fd_pr__res_xhigh_po"
 RES_MODELS = {
     "sky130_fd_pr__res_xhigh_po_0p35": 0.35,
+    "sky130_fd_pr__res_xhigh_po_0p69": 0.69,
+    "sky130_fd_pr__res_xhigh_po_1p41": 1.41,
+    "sky130_fd_pr__res_xhigh_po_2p85": 2.85,
+    "sky130_fd_pr__res_xhigh_po_5p73": 5.73,
 }
+# Vertical pnp of one square emitter, named by it, and the emitter's side in um
+PNP_FAMILY = "sky130_fd_pr__pnp_05v5"
+PNP_MODELS = {
+    "sky130_fd_pr__pnp_05v5_W0p68L0p68": 0.68,
+    "sky130_fd_pr__pnp_05v5_W3p40L3p40": 3.4,
+}
+
+# Terminals of each kind in the order of the kit's subcircuit pins
+TERMINALS = {"nfet": ("d", "g", "s", "b"), "pfet": ("d", "g", "s", "b"), "mim": ("top", "bottom"),
+             "res": ("r0", "r1", "sub"), "pnp": ("c", "b", "e")}
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
 @dataclass
@@ -28,7 +46,24 @@ class Device:
     model: str
     nets: list
     params: dict = field(default_factory=dict)
+    instance: str = ""
+    parameters: dict = field(default_factory=dict)
 
+
+def kind_of(model):
+    """The kind of a kit model the tool reads, or None."""
+    if model in MOS_MODELS:
+        return MOS_MODELS[model]
+    if model in CAP_MODELS:
+        return CAP_MODELS[model]
+    if model in RES_MODELS:
+        return "res"
+    if model in PNP_MODELS:
+        return "pnp"
+    return None
+
+
+# STATEMENTS
 
 def logical_lines(text, error=NetlistError):
     """(line number, statement) with continuation lines joined; the number is the statement's first line."""
@@ -42,14 +77,6 @@ def logical_lines(text, error=NetlistError):
         else:
             lines.append((number, line))
     return lines
-
-
-def _number(text, where):
-    # Sizes are bare numbers in um, as the kit's models take them; a suffix would mean metres.
-    value = text.strip().strip("'\"")
-    if not re.fullmatch(r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?", value):
-        raise NetlistError(f"{where}: '{text}' is not a number in um")
-    return float(value)
 
 
 def subckt_body(text, name, error=NetlistError):
@@ -86,55 +113,84 @@ def subckt_body(text, name, error=NetlistError):
 def parse_subckt(text, name):
     """Devices of one subcircuit, in netlist order."""
     ports, body = subckt_body(text, name)
-    return ports, [_device(line, number) for number, line in body]
+    return ports, [read_device(line, number) for number, line in body]
 
 
-def _device(line, number):
+# INSTANCES
+
+def _number(text, where, error):
+    # Sizes are bare numbers in um, as the kit's models take them and as xschem and Magic write
+    # them. A suffix would mean metres.
+    value = text.strip().strip("'\"")
+    if not NUMBER.fullmatch(value):
+        raise error(f"{where}: '{text}' is not a number in um")
+    return float(value)
+
+
+def _nets(kind, nets, where, error):
+    needed = len(TERMINALS[kind])
+    what = {"nfet": "a transistor", "pfet": "a transistor", "mim": "a MIM capacitor", "res": "a poly resistor",
+            "pnp": "a pnp"}[kind]
+    if len(nets) != needed:
+        raise error(f"{where}: {what} needs {needed} nets ({' '.join(TERMINALS[kind])}), found {len(nets)}")
+
+
+def _listed(values):
+    words = [f"{value:g}" for value in values]
+    return ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def _unknown(model, where, error):
+    if model.startswith(PNP_FAMILY):
+        return error(f"{where}: {model} is no emitter size of the kit's pnp, which comes in "
+                     f"{_listed(PNP_MODELS.values())} um")
+    if model.startswith(RES_FAMILY):
+        return error(f"{where}: {model} is no width of the kit's res_xhigh_po, which comes in "
+                     f"{_listed(RES_MODELS.values())} um")
+    return error(f"{where}: model {model} is not a device that cobsizer reads; flatten the netlist")
+
+
+def read_device(line, number, error=NetlistError):
+    """One instance of a kit device, with its kind, nets and sizes in um. Any other statement, and
+    any size or count that the tool cannot take, raises ERROR with one line."""
     try:
         words = shlex.split(line, posix=True)
-    except ValueError as error:
-        raise NetlistError(f"line {number}: {error}") from None
-    positional = [w for w in words if "=" not in w]
-    params = {}
+    except ValueError as reason:
+        raise error(f"line {number}: {reason}") from None
+    positional = [word for word in words if "=" not in word]
+    parameters = {}
     for word in words:
         if "=" in word:
             key, _, value = word.partition("=")
-            params[key.lower()] = value
+            parameters[key.lower()] = value
     name = positional[0]
-    if not name[0].lower() == "x":
-        raise NetlistError(f"line {number}: {name} is not a subcircuit instance of the kit")
-    model = positional[-1]
-    nets = positional[1:-1]
+    if name[0].lower() != "x" or len(positional) < 2:
+        raise error(f"line {number}: {name} is not a subcircuit instance of the kit")
+    model, nets = positional[-1], positional[1:-1]
     where = f"line {number} ({name})"
-    if model in MOS_MODELS:
-        if len(nets) != 4:
-            raise NetlistError(f"{where}: a transistor needs 4 nets, found {len(nets)}")
-        kind = MOS_MODELS[model]
-        values = {key: _number(params[key], where) for key in ("w", "l") if key in params}
-        if set(values) != {"w", "l"}:
-            raise NetlistError(f"{where}: W and L are both needed")
-        values["nf"] = int(_number(params.get("nf", "1"), where))
-        values["m"] = int(_number(params.get("m", "1"), where))
-    elif model in CAP_MODELS:
-        if len(nets) != 2:
-            raise NetlistError(f"{where}: a MIM capacitor needs 2 nets, found {len(nets)}")
-        kind = CAP_MODELS[model]
-        values = {key: _number(params[key], where) for key in ("w", "l") if key in params}
-        if set(values) != {"w", "l"}:
-            raise NetlistError(f"{where}: W and L are both needed")
-        values["m"] = int(_number(params.get("m", params.get("mf", "1")), where))
-    elif model in RES_MODELS:
-        if len(nets) != 3:
-            raise NetlistError(f"{where}: a poly resistor needs 3 nets, found {len(nets)}")
-        kind = "res"
-        if "l" not in params:
-            raise NetlistError(f"{where}: L is needed")
-        values = {"w": RES_MODELS[model], "l": _number(params["l"], where)}
-        values["m"] = int(_number(params.get("m", "1"), where))
-        if int(_number(params.get("mult", "1"), where)) != 1:
-            raise NetlistError(f"{where}: mult={params['mult']}; repeat the instance instead")
+    kind = kind_of(model)
+    if kind is None:
+        raise _unknown(model, where, error)
+    _nets(kind, nets, where, error)
+
+    # One instance is one device, because ngspice can drop m= on a subcircuit without a word.
+    for key in ("m", "mult", "mf"):
+        if key in parameters and _number(parameters[key], where, error) != 1:
+            raise error(f"{where}: {key}={parameters[key]}; repeat the instance instead")
+
+    if kind in ("nfet", "pfet", "mim"):
+        if "w" not in parameters or "l" not in parameters:
+            raise error(f"{where}: W and L are both needed")
+        sizes = {key: _number(parameters[key], where, error) for key in ("w", "l")}
+    elif kind == "res":
+        if "l" not in parameters:
+            raise error(f"{where}: L is needed")
+        sizes = {"w": RES_MODELS[model], "l": _number(parameters["l"], where, error)}
     else:
-        raise NetlistError(f"{where}: model {model} is not a device the layout can draw")
-    if values["m"] != 1:
-        raise NetlistError(f"{where}: m={values['m']}; repeat the instance instead")
-    return Device(name[1:], kind, model, nets, values)
+        sizes = {"w": PNP_MODELS[model], "l": PNP_MODELS[model]}
+    if kind in ("nfet", "pfet"):
+        fingers = _number(parameters.get("nf", "1"), where, error)
+        if fingers < 1 or fingers != int(fingers):
+            raise error(f"{where}: nf={parameters['nf']} is not a whole number of fingers")
+        sizes["nf"] = int(fingers)
+    return Device(name[1:], kind, model, nets, sizes, name, parameters)

@@ -2,7 +2,6 @@ import hashlib
 import json
 import os
 import re
-import subprocess
 import time
 import zipfile
 from concurrent.futures import ThreadPoolExecutor
@@ -292,20 +291,9 @@ def save(path, head, arrays):
 
 def run_corner(corner, out, temps, lengths, root, head):
     folder = Path(out) / f"run_{corner}"
-    folder.mkdir(parents=True, exist_ok=True)
     for name in ("sweep.raw", "noise.raw"):
         (folder / name).unlink(missing_ok=True)
-    kit.write_spice_init(folder)
-    (folder / "deck.sp").write_text(deck(corner, temps, lengths, root))
-
-    # HOME points at the run folder, so that no .spiceinit of the user's is read.
-    with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run([kit.ngspice(), "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL, env={**os.environ, "HOME": str(folder.resolve())})
-    if result.returncode != 0:
-        raise TableError(f"ngspice exited with {result.returncode}, see {folder / 'ngspice.log'}")
-    if "Compatibility modes selected: hs" not in (folder / "ngspice.log").read_text(errors="replace"):
-        raise TableError(f"ngspice did not take the kit's initialisation from {folder / '.spiceinit'}")
+    kit.run_ngspice(folder, deck(corner, temps, lengths, root), "on the table deck", TableError)
 
     sweeps = sweep_arrays(read_raw(folder / "sweep.raw"), temps, lengths)
     noise = noise_arrays(read_raw(folder / "noise.raw"), temps, lengths, sweeps)

@@ -252,3 +252,88 @@ Findings on the extracted v0 cell
      - The hand sizing note gives Cg13 and vdd - kg at each corner from the schematic's operating
        point. The sizing reads Cg13 from M13's own operating point at each corner and adds fingers
        until it holds 1 pF (1.12 to 1.24 pF with six); sizing.json records it.
+
+Findings on the bandgap plan
+----------------------------
+
+The third reading covered the bandgap's plan and its locked table. Issue 18 builds what the
+bandgap's sizing stands on (the device characterisation and the equations), so the rows whose test
+is a testbench or a row of the bandgap stay open until the circuit exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR14
+     - A pfet_01v8 input pair at VBE does not fit at 1.62 V and -40 °C.
+     - high
+     - The amplifier's inputs come from taps, an lvt pair or another amplifier, and the sizing
+       holds the tail's VSD at 0.15 V or more at every 1.62 V corner.
+     - Open: the dc testbench at the five cold 1.62 V corners and the sizing's headroom check come
+       with the bandgap's sizing.
+   * - DR15
+     - A 10 nA Ikrum is not one PMOS copy of the core's current.
+     - high
+     - A copy of about 100 nA, a 10:1 NMOS mirror of long devices and a PMOS output mirror.
+     - Open: opcheck on the chain and the ikrum_output row come with the circuit.
+   * - DR16
+     - A start-up that releases once some current flows releases inside the core's dead band.
+     - high
+     - The start-up senses Q1 and releases above about 60 % of the nominal current at -40 °C.
+     - tests/test_bandgap_equations.py: the forced difference VA − VB for equal currents by hand
+       and against a second solution, the release share just past its peak, and the release point
+       against an ideal Banba deck of the kit's pnp and resistors within 0.02 of the current
+       (0.495 at -40 °C for 0.5 mV of offset). This core gives 0.83 mV at 50 % and -40 °C, not the
+       plan's 0.07 mV, which came from another circuit. Open: the startup_mismatch row.
+   * - DR17
+     - R2/R1 from a constant-current VBE slope misses the tempco.
+     - high
+     - VBE is fitted along the current that Q1 carries, which is ΔVBE/R1 alone (463 of the
+       1000 nA branch in the ideal deck); the plan's sizing section adds VBE/R2 to it, which is the
+       current of the R2 beside Q1, not Q1's. R2/R1 follows in two passes.
+     - tests/test_bandgap_equations.py: the slope along Q1's current by hand and against the deck
+       (−1.8983 against −1.8984 mV/K at 27 °C, −1.9857 at a constant current), the sizing in two
+       passes, and the deck's vref(T), branch current (within 0.04 %) and box tempco
+       (28.6 against 25.9 ppm/°C, within 5). Open: the tempco testbench against the sizing.
+   * - DR18
+     - Figures that a dead or wrong reference passes.
+     - high
+     - The expected vref is rendered into every deck, and the tempco, line and PSRR testbenches
+       void a figure taken 10 % away from it.
+     - Open: the testbenches on a dead copy and on R3 at a tenth come with them.
+   * - DR19
+     - The combined library's res_xhigh_po is flat over temperature in ngspice.
+     - high
+     - `cobsizer characterise bandgap` records the resistor as ngspice runs it and under the law
+       that each library states, read from the kit's model files (the combined library's tc1
+       follows the corner's sheet resistance, and its tnom is 25 °C).
+     - tests/test_devices.py: test_dr19_flat_reading_and_the_law_by_hand (flat within 0.06 %, the
+       law +17.8 % at -40 °C and -21.6 % at 125 °C at tt), the laws read from the kit, a law that
+       is not stated, and a resistor that ngspice moves. The law also reaches vref's tempco,
+       because it moves Q1's current: a core sized on the flat law reads 45 ppm/°C under the
+       combined library's law where it reads 26 flat (tests/test_bandgap_equations.py,
+       test_ikrum_follows_the_deck_at_both_laws and the note). Open: the own check of Ikrum with
+       the law at every corner, and which law the sizing targets.
+   * - DR20
+     - The CSA's ikrum pin spans 0.24 to 0.52 V over the corners and the window.
+     - medium
+     - The ikrum_output row holds the current into 0.2 and 0.6 V.
+     - Open: the row comes with the circuit.
+   * - DR21
+     - The core's operating point lands on railed states at some corners.
+     - high
+     - The testbenches take their points from the working state, and a transient from the high
+       state must return at every corner.
+     - Open: the transient at the 13 corners comes with the testbenches.
+   * - DR22
+     - The amplifier's offset reaches vref multiplied by about R3/R1.
+     - high
+     - The stretch row reference_spread, and gate area for the pair and its loads.
+     - tests/test_bandgap_equations.py: the offset's shift of the PTAT current and of vref by hand
+       and against the deck (6.10 mV of vref per mV of offset, where R3/R1 alone gives 5.10).
+       Open: the row and the sizing's predicted spread.

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from cobsizer.blocks import CSA
 from cobsizer.spice import parse_subckt
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -71,5 +72,5 @@ def test_symbol_pins_follow_the_subckt_ports(tmp_path, environment):
     bench_ports, _ = parse_subckt(text, "csa")
     design_ports, _ = parse_subckt((ROOT / "designs/csa/csa.spice").read_text(), "csa")
     assert instance[-1] == "csa"
-    assert bench_ports == design_ports == PORTS
+    assert bench_ports == design_ports == PORTS == list(CSA.port_names)
     assert instance[1:-1] == [f"pin_{port}" for port in PORTS]

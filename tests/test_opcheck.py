@@ -189,6 +189,12 @@ def test_an_unknown_corner_fails():
         read_corners(case("opcheck_limits.toml"), ["tt_1v80_27", "ff_1v98_125"])
 
 
+def test_pnp_and_resistors_are_passed_over_as_devices_without_a_point():
+    ports, transistors = read_netlist(case("netlist_bandgap_devices.spice"), "core")
+
+    assert ports == ("a", "b", "vss") and transistors == []
+
+
 def test_a_transistor_without_length_fails():
     text = case("opcheck_schematic.spice").replace("L=1 W=1 nf=1", "W=1 nf=1", 1)
 

@@ -7,11 +7,14 @@ from pathlib import Path
 
 import pytest
 
-from cobsizer.render import BENCHES, RenderError, render
+from cobsizer.blocks import CSA, Block, Port
+from cobsizer.render import RenderError, render
+from cobsizer.spice import parse_subckt
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SIZING = ROOT / "designs/csa/sizing.json"
+BENCHES = CSA.benches
 ABSENT = object()
 
 
@@ -180,3 +183,79 @@ def test_a_changed_width_reaches_the_schematic_and_the_netlist(tmp_path):
     assert not any("IS MISSING" in line for line in lines)
     assert sum(line.startswith(".subckt csa ") for line in lines) == 1
     assert f"XM1 fold in vss vss sky130_fd_pr__nfet_01v8 {sizes} m=1" in lines
+
+
+# PNP AND RES_XHIGH_PO
+# Each pnp emitter and each res_xhigh_po width is rendered with the kit's symbol, netlisted by
+# xschem through it and read back with its pins and sizes. Pins sit at the symbols' own offsets.
+NEW_KINDS = {
+    "Q1": ("sky130_fd_pr__pnp_05v5_W0p68L0p68", "pnp_05v5.sym", {}),
+    "Q2": ("sky130_fd_pr__pnp_05v5_W3p40L3p40", "pnp_05v5.sym", {}),
+    "R1": ("sky130_fd_pr__res_xhigh_po_0p35", "res_xhigh_po_0p35.sym", {"l": 10}),
+    "R2": ("sky130_fd_pr__res_xhigh_po_0p69", "res_xhigh_po_0p69.sym", {"l": 20}),
+    "R3": ("sky130_fd_pr__res_xhigh_po_1p41", "res_xhigh_po_1p41.sym", {"l": 30}),
+    "R4": ("sky130_fd_pr__res_xhigh_po_2p85", "res_xhigh_po_2p85.sym", {"l": 40}),
+    "R5": ("sky130_fd_pr__res_xhigh_po_5p73", "res_xhigh_po_5p73.sym", {"l": 50.5}),
+}
+PINS = {"Q": {"e": (20, -30), "b": (-20, 0), "c": (20, 30)}, "R": {"top": (0, -30), "bottom": (0, 30), "b": (-20, 0)}}
+
+
+def new_kinds_template(folder):
+    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    labels = 0
+    for index, name in enumerate(NEW_KINDS):
+        x = 200 * index
+        if name.startswith("Q"):
+            lines.append(f"C {{sky130_fd_pr/{{{{ {name}.symbol }}}}}} {x} 0 0 0 "
+                         f"{{name={name} model={{{{ {name}.model }}}} m=1 spiceprefix=X}}")
+            nets = {"e": f"e{index}", "b": "vss", "c": "vss"}
+        else:
+            lines.append(f"C {{sky130_fd_pr/{{{{ {name}.symbol }}}}}} {x} 0 0 0 "
+                         f"{{name={name} L={{{{ {name}.l }}}} model={{{{ {name}.model }}}} spiceprefix=X mult=1}}")
+            nets = {"top": f"t{index}", "bottom": f"u{index}", "b": "vss"}
+        for pin, net in nets.items():
+            dx, dy = PINS[name[0]][pin]
+            labels += 1
+            lines.append(f"C {{lab_pin.sym}} {x + dx} {dy} 0 0 {{name=l{labels} lab={net}}}")
+    lines.append("C {iopin.sym} -200 -100 0 0 {name=p1 lab=vss}")
+    (folder / "probe.sch.j2").write_text("\n".join(lines) + "\n")
+
+
+def test_each_pnp_and_resistor_width_gets_the_kits_symbol_and_netlists_through_it(tmp_path):
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT must point at the kit"
+    symbols = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/xschem/sky130_fd_pr"
+    templates = tmp_path / "templates"
+    templates.mkdir()
+    new_kinds_template(templates)
+    devices = {name: {"model": model, **sizes} for name, (model, _, sizes) in NEW_KINDS.items()}
+    (tmp_path / "sizing.json").write_text(json.dumps({"devices": devices, "bias": {}}))
+    probe = Block("probe", (Port("vss", "ground"),), (), templates)
+
+    render(tmp_path / "sizing.json", None, tmp_path / "probe.sch", tmp_path / "benches", probe)
+    schematic = (tmp_path / "probe.sch").read_text()
+    for name, (model, symbol, _) in NEW_KINDS.items():
+        assert (symbols / symbol).is_file(), symbol
+        assert f"C {{sky130_fd_pr/{symbol}}}" in schematic and f"name={name} " in schematic
+        assert f"model={model.removeprefix('sky130_fd_pr__')} " in schematic, name
+
+    home = tmp_path / "home"
+    (home / ".xschem").mkdir(parents=True)
+    xschemrc = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/xschem/xschemrc"
+    subprocess.run(["xschem", "--rcfile", str(xschemrc), "--tcl", "set lvs_netlist 1; set undo_type memory",
+                    "-n", "-s", "-q", "-x", "-o", str(tmp_path), "probe.sch"],
+                   cwd=tmp_path, env=dict(os.environ, HOME=str(home)), capture_output=True, timeout=120)
+    text = (tmp_path / "probe.spice").read_text()
+    assert "IS MISSING" not in text
+    _, read = parse_subckt(text, "probe")
+    found = {device.name: device for device in read}
+    assert set(found) == set(NEW_KINDS)
+    for index, (name, (model, _, sizes)) in enumerate(NEW_KINDS.items()):
+        device = found[name]
+        assert device.model == model
+        if name.startswith("Q"):
+            side = 0.68 if model.endswith("W0p68L0p68") else 3.4
+            assert device.kind == "pnp" and device.nets == ["vss", "vss", f"e{index}"]
+            assert device.params == {"w": side, "l": side}
+        else:
+            assert device.kind == "res" and device.nets == [f"u{index}", f"t{index}", "vss"]
+            assert device.params == {"w": float(model[-4:].replace("p", ".")), "l": sizes["l"]}

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from cobsizer import kit
 from cobsizer.sizing import csa
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -99,6 +100,7 @@ def test_window_ends_come_from_the_rows(values, words):
 
 @pytest.mark.parametrize("args, words", [
     (["bandgap"], "no sizing for block bandgap"),
+    (["nokit"], "no block nokit; the blocks are csa and bandgap"),
     (["csa", "--choices", "tests/cases/no_such_choices.toml"], "cannot read choices"),
     (["csa", "--choices", "tests/cases/window_garbled.toml"], "not TOML"),
     (["csa", "--limits", "tests/cases/window_core.toml"], "no [[corner]] table"),
@@ -138,7 +140,8 @@ CORNERS = [{"name": "tt_1v80_27", "process": "tt", "vdd": 1.8, "temp": 27.0},
 
 
 def characterised(tmp_path, monkeypatch, stdout):
-    monkeypatch.setattr(csa.subprocess, "run", lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, stdout, ""))
+    printed = f"{kit.INITIALISED}\n{stdout}"
+    monkeypatch.setattr(kit.subprocess, "run", lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, printed, ""))
     m3 = {"model": "pfet_01v8_hvt", "l": 0.5, "w": 8, "nf": 2}
     m13 = {"l": 5, "w": 30, "nf": 6}
     biases = {corner["name"]: {"out": 0.6, "i3": 1.5e-6, "vsg14": 0.6} for corner in CORNERS}

@@ -3,7 +3,6 @@ import hashlib
 from concurrent.futures import ThreadPoolExecutor
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -104,9 +103,6 @@ def characterise(m3, m13, corners, biases, folder, jobs=1):
         by_process.setdefault(corner["process"], []).append(corner)
 
     def one(process, group):
-        run = Path(folder) / process
-        run.mkdir(parents=True, exist_ok=True)
-        kit.write_spice_init(run)
         m3_probe = f"@m.x3.msky130_fd_pr__{m3['model']}"
         steps = []
         for corner in group:
@@ -120,7 +116,7 @@ alter vkg dc={corner['vdd'] - bias['vsg14']:.6f}
 op
 echo "POINT {corner['name']}"
 print v(fold) {m3_probe}[gm] {m3_probe}[gds] {m3_probe}[cgs] {m3_probe}[cdd] @m.x13.msky130_fd_pr__pfet_01v8[cgg]""")
-        (run / "deck.sp").write_text(f"""cobsizer operating points of M3 and M13 at {process}
+        deck = f"""cobsizer operating points of M3 and M13 at {process}
 .lib {root / kit.LIBRARY} {process}
 vdd vdd 0 1.8
 vout out 0 0.6
@@ -132,17 +128,15 @@ x13 kg vdd kg kg sky130_fd_pr__pfet_01v8 L={m13['l']} W={m13['w']} nf={m13['nf']
 {chr(10).join(steps)}
 .endc
 .end
-""")
-        try:
-            result = subprocess.run([kit.ngspice(), "-b", "deck.sp"], cwd=run, capture_output=True, text=True,
-                                    stdin=subprocess.DEVNULL, timeout=600)
-        except subprocess.TimeoutExpired:
-            raise SizingError(f"the operating points at {process} ran past 600 s; see {run}/deck.sp") from None
-        blocks = result.stdout.split("POINT ")[1:]
-        if result.returncode != 0 or len(blocks) != len(group):
-            raise SizingError(f"the operating points at {process} failed; see {run}/deck.sp")
+"""
+        run = Path(folder) / process
+        output = kit.run_ngspice(run, deck, f"on the operating points at {process}", SizingError)
+        blocks = output.split("POINT ")[1:]
+        if len(blocks) != len(group):
+            raise SizingError(f"the operating points at {process} printed {len(blocks)} of {len(group)} points; "
+                              f"see {run / 'ngspice.out'}")
         # each block holds its point's prints and then the next reset's analysis line
-        temps = [float(temp) for temp in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", result.stdout)]
+        temps = [float(temp) for temp in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", output)]
         if len(temps) != len(group):
             raise SizingError(f"the operating points at {process} gave {len(temps)} temperatures for {len(group)} corners")
         for block, corner, temp in zip(blocks, group, temps):

@@ -1,12 +1,6 @@
+{% from "preamble.sp.j2" import preamble with context -%}
 * csa open-loop gain by loop probe, rendered by cobsizer render
-.param ib={{ ibias | scaled("u") }} ik={{ ikrum | scaled("n") }} cdet={{ cdet | scaled("f") }} cload={{ cload_max | scaled("f") }}
-Vdd vdd 0 {vdd}
-Ib 0 ibias dc {ib}
-Ik 0 ikrum dc {ik}
-Cdet in 0 {cdet}
-Cload out 0 {cload}
-Iprobe 0 in dc 0 ac 1
-Xdut in out vdd 0 ikrum ibias csa
+{{ preamble(stimulus="Iprobe 0 in dc 0 ac 1") }}
 .control
 ac dec 50 1k 10g
 let loopdb = db(v(out)/v(in))

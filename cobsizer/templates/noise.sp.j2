@@ -1,12 +1,7 @@
+{% from "preamble.sp.j2" import preamble with context -%}
 * csa equivalent noise charge with {{ shaper_tau | scaled("n") }}s cr-rc weighting, rendered by cobsizer render
-.param q={{ charge | scaled("f") }} ib={{ ibias | scaled("u") }} ik={{ ikrum | scaled("n") }} tau={{ shaper_tau | scaled("n") }} cdet={{ cdet | scaled("f") }} cload={{ cload_max | scaled("f") }}
-Vdd vdd 0 {vdd}
-Ib 0 ibias dc {ib}
-Ik 0 ikrum dc {ik}
-Cdet in 0 {cdet}
-Cload out 0 {cload}
-Iinj 0 in dc 0 ac 1 pulse(0 {q/0.9n} 20n 0.1n 0.1n 0.8n)
-Xdut in out vdd 0 ikrum ibias csa
+{{ preamble(with_charge=true, parameters="tau=" ~ shaper_tau | scaled("n"),
+            stimulus="Iinj 0 in dc 0 ac 1 pulse(0 {q/0.9n} 20n 0.1n 0.1n 0.8n)") }}
 
 * ideal cr-rc shaper, noiseless
 E1 b1 0 out 0 1

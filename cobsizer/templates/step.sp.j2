@@ -1,12 +1,6 @@
+{% from "preamble.sp.j2" import preamble with context -%}
 * csa step response to {{ charge | scaled("f") }}C of holes, rendered by cobsizer render
-.param q={{ charge | scaled("f") }} ib={{ ibias | scaled("u") }} ik={{ ikrum | scaled("n") }} tinj=20n cdet={{ cdet | scaled("f") }} cload={{ cload_max | scaled("f") }}
-Vdd vdd 0 {vdd}
-Ib 0 ibias dc {ib}
-Ik 0 ikrum dc {ik}
-Cdet in 0 {cdet}
-Cload out 0 {cload}
-Iinj 0 in dc 0 pulse(0 {q/0.9n} {tinj} 0.1n 0.1n 0.8n)
-Xdut in out vdd 0 ikrum ibias csa
+{{ preamble(with_charge=true, parameters="tinj=20n", stimulus="Iinj 0 in dc 0 pulse(0 {q/0.9n} {tinj} 0.1n 0.1n 0.8n)") }}
 
 * reference cf, the specified 10 fF mim at this corner
 Vref refp 0 dc 0 ac 1

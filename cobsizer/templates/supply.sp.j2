@@ -1,11 +1,6 @@
+{% from "preamble.sp.j2" import preamble with context -%}
 * csa gain from the supply to the output, rendered by cobsizer render
-.param ib={{ ibias | scaled("u") }} ik={{ ikrum | scaled("n") }} cdet={{ cdet | scaled("f") }} cload={{ cload_max | scaled("f") }}
-Vdd vdd 0 dc {vdd} ac 1
-Ib 0 ibias dc {ib}
-Ik 0 ikrum dc {ik}
-Cdet in 0 {cdet}
-Cload out 0 {cload}
-Xdut in out vdd 0 ikrum ibias csa
+{{ preamble(supply="dc {vdd} ac 1") }}
 .control
 op
 ac dec 100 1k 100meg

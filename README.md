@@ -31,7 +31,25 @@ Each step is a make target, and `make` runs them in this order. The times are th
 
 `make opcheck` holds every transistor's ID and gm at each corner against the sizing, `make model`
 characterises the extracted cell for the Verilog-A model, and `make corners` runs the step, noise,
-loop and supply testbenches at all 135 crossings of the ranges, outside CI.
+loop and supply testbenches at all 135 crossings of the ranges, outside CI. `make devices` runs
+`cobsizer characterise bandgap`, which gives VBE of both pnp_05v5 sizes and the value of
+res_xhigh_po at the 13 corners for the bandgap, the second block, whose sizing is not built yet.
+
+## Blocks
+
+Each block is described once in cobsizer/blocks.py: its cell, its ports, its testbenches, its
+template folder and its sizing module. The CSA is the one block that is sized, laid out and signed
+off. The bandgap is described, its devices are characterised (`make devices`) and its design
+equations are in cobsizer/bandgap.py, with the worked example in designs/bandgap/hand_sizing.md.
+
+When the tool was made general for the second block, the CSA's results did not move. With every
+change but the tables' move to the shared ngspice runner, `make size`, `make render` and `make
+netlist` (xschem run again) gave designs/csa/sizing.json, designs/csa/csa.sch, benches/csa/*.sp
+and designs/csa/csa.spice byte for byte as committed (`git diff --exit-code`, and the sha256 of
+each against `git show HEAD`). The tables then moved to the runner, which changes the generator's
+hash in their headers, so `make tables` built them again: every array of the five corners came
+out bit for bit the same (`np.array_equal` against the old files), and sizing.json changed in its
+five table digests only.
 
 ## Prerequisites
 

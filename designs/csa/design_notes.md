@@ -185,6 +185,18 @@ grid, the ngspice version and the generator's hash; a table whose header does no
 again by `make tables` and refused by the lookup. Each sweep records the temperature that ngspice
 ran at and the build stops if it differs from the grid (DR4). The five files take 475 MB.
 
+The generator's hash is that of cobsizer/tables.py, and sizing.json keeps its first 16 digits for
+each corner. Any edit of that file therefore builds the tables again and moves those digits in
+sizing.json, even where the tables come out the same. When the table runs moved to the shared
+ngspice runner, every array of the five corners came out bit for bit as before, and sizing.json
+changed in those five digests only.
+
+Every ngspice run of the tool, the tables, the operating points of the sizing, `cobsizer opcheck`,
+`cobsizer model` and `cobsizer characterise bandgap`, goes through `kit.run_ngspice`. It writes the kit's initialisation
+(`set ngbehavior=hsa`, `set num_threads=1`) into the run folder, runs `ngspice -b` there with no
+input and HOME pointed at the folder, keeps ngspice.out and ngspice.err beside the deck, and stops
+with one line in the caller's error when ngspice exits non-zero or did not take the initialisation.
+
 `cobsizer.lookup.Tables.point` reads a device at a corner, temperature, grid length, VDS and VSB,
 keyed on gm/ID, ID/W or VGS, and returns the point per um of W with gm/ID, gds/ID and fT. A query
 off the grid raises with one line and never extrapolates (DR2).
@@ -419,6 +431,14 @@ passes i10·(1 − x) − (i11 − i16)·x into the input with x = 1/(2·(1 + s�
 | Verilog-A | designs/csa/csa.va with the corner table designs/csa/csa_corners.va, compiled to build/va/csa.osdi | `make model` characterises the extracted cell, `make views` compiles with OpenVAF | tests/test_veriloga.py, the step and noise testbenches on the model and on the extracted cell at three corners |
 | characterisation | build/datasheet/characterisation.json and the plots in designs/csa/plots | `make characterise` | tests/test_characterise.py on recorded output and synthetic sweeps |
 | datasheet | designs/csa/datasheet.md | `make datasheet` from the sign-off and the characterisation | tests/test_datasheet.py writes it again from tests/cases/datasheet and compares |
+
+Each block is described once in cobsizer/blocks.py, with its cell, its ports in the order of its
+.subckt line and their kinds, its testbenches, its template folder and its sizing module. The
+command line, the renderer, the operating-point check, the crossings and the layout check read
+that description, so the CSA is one entry and the bandgap another, which names no sizing module
+and no layout checks yet. The five testbench templates of the CSA share their first lines through
+the macro of cobsizer/templates/preamble.sp.j2 (the parameters, the supply, the bias currents,
+Cdet, Cload, the stimulus and the cell), and the cell's line takes its nets from the description.
 
 The Verilog-A model holds the cell at each of the 13 corners, selected by the instance parameter
 `corner` (csa_va.spice passes `.param csa_corner`). Its nodes are in, out and the fold node, the
