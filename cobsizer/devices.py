@@ -51,15 +51,7 @@ class DeviceError(Exception):
 
 def read_corners(path):
     """The [[corner]] tables of the limits with their resistor and capacitor corners."""
-    limits = kit.read_toml(path, "limits", DeviceError)
-    corners = kit.corner_tables(limits, str(path), DeviceError)
-    for corner, table in zip(corners, limits["corner"]):
-        corner["res"] = table.get("res", "nom")
-        for setting in ("res", "cap"):
-            if corner[setting] not in ("nom", "low", "high"):
-                raise DeviceError(f"{path}: corner {corner['name']} has {setting} {corner[setting]}, "
-                                  "not nom, low or high")
-    return corners
+    return kit.corner_tables(kit.read_toml(path, "limits", DeviceError), str(path), DeviceError)
 
 
 # KIT FILES

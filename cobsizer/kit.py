@@ -138,7 +138,8 @@ def read_toml(path, what, error):
 
 
 def corner_tables(limits, where, error):
-    """The [[corner]] tables of a limits file, in their order, as name, process, vdd, temp and cap."""
+    """The [[corner]] tables of a limits file, in their order, as name, process, vdd, temp and the
+    resistor and capacitor corners."""
     tables = limits.get("corner")
     if not isinstance(tables, list) or not tables:
         raise error(f"{where} has no [[corner]] table")
@@ -146,9 +147,12 @@ def corner_tables(limits, where, error):
     for table in tables:
         try:
             corner = {"name": str(table["name"]), "process": table["process"], "vdd": float(table["vdd"]),
-                      "temp": float(table["temp"]), "cap": table.get("cap", "nom")}
+                      "temp": float(table["temp"]), "cap": table.get("cap", "nom"), "res": table.get("res", "nom")}
         except (KeyError, TypeError, ValueError) as reason:
             raise error(f"{where}: a corner lacks name, process, vdd or temp ({reason})") from None
+        for setting in ("res", "cap"):
+            if corner[setting] not in ("nom", "low", "high"):
+                raise error(f"{where}: corner {corner['name']} has {setting} {corner[setting]}, not nom, low or high")
         if corner["process"] not in CORNERS:
             raise error(f"{where}: corner {corner['name']} has process {corner['process']}, "
                         f"which is not one of {' '.join(CORNERS)}")

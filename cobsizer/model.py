@@ -1,7 +1,6 @@
 import hashlib
 import math
 import re
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -84,20 +83,8 @@ class ModelError(Exception):
 # INPUTS
 
 def read_corners(path):
-    """The [[corner]] tables of the limits with their resistor and capacitor settings."""
-    text = read_text(path, "limits")
-    try:
-        limits = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise ModelError(f"{path} is not TOML ({error})") from None
-    corners = kit.corner_tables(limits, str(path), ModelError)
-    for corner, table in zip(corners, limits["corner"]):
-        corner["res"] = table.get("res", "nom")
-        for setting in ("res", "cap"):
-            if corner[setting] not in ("nom", "low", "high"):
-                raise ModelError(f"{path}: corner {corner['name']} has {setting} {corner[setting]}, "
-                                 f"not nom, low or high")
-    return corners
+    """The [[corner]] tables of the limits with their resistor and capacitor corners."""
+    return kit.corner_tables(kit.read_toml(path, "limits", ModelError), str(path), ModelError)
 
 
 def spice_value(text, where):
