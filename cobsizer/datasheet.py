@@ -165,8 +165,8 @@ def design_commit(root):
     the tree holds changes to it that are not committed."""
     def git(*args):
         try:
-            result = subprocess.run(["git", *args], cwd=root, capture_output=True, text=True, timeout=60)
-        except (OSError, subprocess.TimeoutExpired) as error:
+            result = subprocess.run(["git", *args], cwd=root, capture_output=True, text=True)
+        except OSError as error:
             raise DatasheetError(f"git did not answer ({error})") from None
         if result.returncode != 0:
             raise DatasheetError(f"git {' '.join(args[:2])} failed: {result.stderr.strip().splitlines()[:1]}")

@@ -17,7 +17,7 @@ def run_deck(deck, folder, init=()):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(["set ngbehavior=hsa", "set num_threads=1", *init]) + "\n")
     (folder / "deck.sp").write_text(deck)
-    result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line.strip())

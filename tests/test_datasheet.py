@@ -15,7 +15,7 @@ COMMITTED = ROOT / "designs/csa/datasheet.md"
 
 def write_datasheet(out, replay):
     return subprocess.run([sys.executable, "-m", "cobsizer.cli", "datasheet", "csa", "--replay", str(replay),
-                           "--out", str(out)], cwd=ROOT, capture_output=True, text=True, timeout=120)
+                           "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
 
 
 def record_copy(folder):

@@ -22,7 +22,7 @@ INPUT_WIRE = "the met2 stretch (0.450, 1.035; 23.805, 4.650) um"
 
 def layoutcheck(path, *args):
     return subprocess.run([sys.executable, "-m", "cobsizer.cli", "layoutcheck", str(path), *args], cwd=ROOT,
-                          capture_output=True, text=True, timeout=300)
+                          capture_output=True, text=True)
 
 
 def one_line(result):

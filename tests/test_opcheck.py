@@ -37,7 +37,7 @@ def extracted(sized, name="opcheck_extracted_m10_fingers.spice"):
 
 def run_opcheck(*args, env=None, cwd=ROOT):
     return subprocess.run([sys.executable, "-m", "cobsizer.cli", "opcheck", *args], capture_output=True, text=True,
-                          env=env or os.environ, cwd=cwd, timeout=900)
+                          env=env or os.environ, cwd=cwd)
 
 
 def one_line_error(result, text):

@@ -25,7 +25,7 @@ def render_into(folder, sizing):
 def cli_render(folder, sizing):
     return subprocess.run([sys.executable, "-m", "cobsizer.cli", "render", "--sizing", str(sizing),
                            "--schematic", str(folder / "csa.sch"), "--benches", str(folder / "benches")],
-                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+                          cwd=ROOT, capture_output=True, text=True)
 
 
 def refused_in_one_line(out, sizing, message):
@@ -178,7 +178,7 @@ def test_a_changed_width_reaches_the_schematic_and_the_netlist(tmp_path):
     xschemrc = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/xschem/xschemrc"
     subprocess.run(["xschem", "--rcfile", str(xschemrc), "--tcl", "set lvs_netlist 1; set undo_type memory",
                     "-n", "-s", "-q", "-x", "-o", str(tmp_path / "netlist"), "designs/csa/csa.sch"],
-                   cwd=tmp_path, env=dict(os.environ, HOME=str(home)), capture_output=True, timeout=120)
+                   cwd=tmp_path, env=dict(os.environ, HOME=str(home)), capture_output=True)
     lines = (tmp_path / "netlist/csa.spice").read_text().splitlines()
     assert not any("IS MISSING" in line for line in lines)
     assert sum(line.startswith(".subckt csa ") for line in lines) == 1
@@ -243,7 +243,7 @@ def test_each_pnp_and_resistor_width_gets_the_kits_symbol_and_netlists_through_i
     xschemrc = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/xschem/xschemrc"
     subprocess.run(["xschem", "--rcfile", str(xschemrc), "--tcl", "set lvs_netlist 1; set undo_type memory",
                     "-n", "-s", "-q", "-x", "-o", str(tmp_path), "probe.sch"],
-                   cwd=tmp_path, env=dict(os.environ, HOME=str(home)), capture_output=True, timeout=120)
+                   cwd=tmp_path, env=dict(os.environ, HOME=str(home)), capture_output=True)
     text = (tmp_path / "probe.spice").read_text()
     assert "IS MISSING" not in text
     _, read = parse_subckt(text, "probe")

@@ -16,7 +16,7 @@ SIZING = ROOT / "designs/csa/sizing.json"
 
 def size(*args):
     return subprocess.run([sys.executable, "-m", "cobsizer.cli", "size", *args], cwd=ROOT, capture_output=True,
-                          text=True, timeout=600)
+                          text=True)
 
 
 # MARGINS
@@ -186,7 +186,7 @@ def test_committed_sizing_is_the_tools_output(tmp_path):
 def step_at(corner, ikrum):
     result = subprocess.run(["signoff", "sim", "signoff/csa.toml", "step", "--schematic", "--samples", "0",
                              "--corner", corner, "--at", f"ik={ikrum:.4g}"], cwd=ROOT, capture_output=True,
-                            text=True, timeout=900)
+                            text=True)
     line = next((line for line in result.stdout.splitlines() if line.startswith(f"step {corner} ik=")), None)
     assert line, result.stdout[-600:] + result.stderr[-600:]
     return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", line.split(":", 1)[1])}

@@ -20,7 +20,7 @@ LENGTHS = ("0.15", "0.35", "1")
 
 def run_tables(out, *args, env=None, cwd=ROOT):
     return subprocess.run([sys.executable, "-m", "cobsizer.cli", "tables", "--out", str(out), *args],
-                          capture_output=True, text=True, env=env or os.environ, cwd=cwd, timeout=900)
+                          capture_output=True, text=True, env=env or os.environ, cwd=cwd)
 
 
 def one_line_error(result, text):

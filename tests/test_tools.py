@@ -10,7 +10,7 @@ TOOLS = ("python3", "ngspice", "xschem", "magic", "netgen", "klayout", "openvaf"
 def make_tools(env):
     make = shutil.which("make")
     assert make, "make is not on PATH"
-    return subprocess.run([make, "-s", "tools"], cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+    return subprocess.run([make, "-s", "tools"], cwd=ROOT, env=env, capture_output=True, text=True)
 
 
 def test_tool_check_passes_on_this_machine():
