@@ -8,7 +8,7 @@ import pandas as pd
 
 from . import kit
 from .kit import corner_tables
-from .sizing.csa import spice_number
+from .spice import value as spice_value
 
 TEMPLATE = Path(__file__).resolve().parent / "templates" / "datasheet.md.j2"
 TYPICAL = "tt_1v80_27"
@@ -233,8 +233,11 @@ def build(report_path, spec_folder, limits_path, sizing_path, characterisation_p
         plot["title"] = titles.get(plot["name"], plot["name"].replace("_", " "))
         plot["link"] = Path(plot["path"]).relative_to("designs/csa").as_posix()
     window_rows = [spec for spec in limits.get("spec", []) if spec["name"].endswith("_ikrum_window")]
-    bandgap = sorted({spice_number(value) for spec in window_rows for value in
-                      (spec["at"]["ik"] if isinstance(spec["at"]["ik"], list) else [spec["at"]["ik"]])})
+    try:
+        bandgap = sorted({spice_value(value) for spec in window_rows for value in
+                          (spec["at"]["ik"] if isinstance(spec["at"]["ik"], list) else [spec["at"]["ik"]])})
+    except (KeyError, TypeError, ValueError):
+        raise DatasheetError(f"limits {limits_path}: a window row holds Ikrum at no SPICE current") from None
     if not bandgap:
         raise DatasheetError(f"limits {limits_path} hold no row at the bandgap's Ikrum window")
     context = {

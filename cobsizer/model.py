@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit
+from . import kit, spice
 from .blocks import CSA
 from .equations import thermal_voltage
 from .opcheck import (Match, OpcheckError, halves, match_devices, match_extracted, probe,
@@ -24,8 +24,6 @@ NOISE_FIT = (1e3, 100e6)
 NOISE_FIT_TOLERANCE = 0.10
 FEEDBACK_TOLERANCE = 0.05
 EXPONENTS = np.arange(0.5, 1.5001, 0.005)
-SPICE_VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?", re.I)
-SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 PRINTED = re.compile(r"^(\S+) = ([-+0-9.eE]+)\s*$", re.M)
 
 # Devices of the characterisation, by the names of the sizing; the halves of a split device count
@@ -88,10 +86,10 @@ def read_corners(path):
 
 
 def spice_value(text, where):
-    match = SPICE_VALUE.fullmatch(text.strip())
-    if not match:
-        raise ModelError(f"{where}: '{text}' is not a value")
-    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
+    try:
+        return spice.value(text)
+    except ValueError:
+        raise ModelError(f"{where}: '{text}' is not a value") from None
 
 
 def netlist_digest(text, cell=CELL):

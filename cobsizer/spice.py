@@ -37,6 +37,8 @@ PNP_MODELS = {
 TERMINALS = {"nfet": ("d", "g", "s", "b"), "pfet": ("d", "g", "s", "b"), "mim": ("top", "bottom"),
              "res": ("r0", "r1", "sub"), "pnp": ("c", "b", "e")}
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+SCALED = re.compile(rf"({NUMBER.pattern})(meg|[fpnumkgt])?", re.I)
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 @dataclass
@@ -61,6 +63,14 @@ def kind_of(model):
     if model in PNP_MODELS:
         return "pnp"
     return None
+
+
+def value(text):
+    """A SPICE value such as 7n, 14n or 1.5meg; ValueError for anything else."""
+    match = SCALED.fullmatch(str(text).strip())
+    if not match:
+        raise ValueError(text)
+    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
 
 
 # STATEMENTS

@@ -10,6 +10,7 @@ from scipy import optimize
 
 from .. import equations as eq
 from .. import kit
+from .. import spice
 from ..tables import TableError
 
 SIZING_POINT = "tt_1v80_27"
@@ -68,19 +69,10 @@ def window_ends(rows, path):
         values = rows[name].get("at", {}).get("ik")
         values = values if isinstance(values, list) else [values]
         try:
-            ends += [spice_number(value) for value in values]
+            ends += [spice.value(value) for value in values]
         except (TypeError, ValueError):
             raise SizingError(f"{path}: row {name} holds Ikrum at {values!r}, not at SPICE currents") from None
     return min(ends), max(ends)
-
-
-def spice_number(text):
-    """A SPICE value such as 7n or 14n."""
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.strip().lower())
-    if not match:
-        raise ValueError(text)
-    scale = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-    return float(match.group(1)) * scale[match.group(2)]
 
 
 def digest(path):
