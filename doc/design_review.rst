@@ -337,3 +337,22 @@ is a testbench or a row of the bandgap stay open until the circuit exists.
      - tests/test_bandgap_equations.py: the offset's shift of the PTAT current and of vref by hand
        and against the deck (6.10 mV of vref per mV of offset, where R3/R1 alone gives 5.10).
        Open: the row and the sizing's predicted spread.
+
+Findings on the views
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR23
+     - The notes said the Verilog-A model holds the cell; at 8 fC its peak ran up to 53 % high,
+       out to -0.28 V.
+     - low
+     - Claim limited to the linear range.
+     - No test; the model's test drives 0.25 fC only.

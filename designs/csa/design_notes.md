@@ -440,18 +440,18 @@ and no layout checks yet. The five testbench templates of the CSA share their fi
 the macro of cobsizer/templates/preamble.sp.j2 (the parameters, the supply, the bias currents,
 Cdet, Cload, the stimulus and the cell), and the cell's line takes its nets from the description.
 
-The Verilog-A model holds the cell at each of the 13 corners, selected by the instance parameter
-`corner` (csa_va.spice passes `.param csa_corner`). Its nodes are in, out and the fold node, the
-pair's common source and the slow loop's kg, with the linear conductances of M1, the fold and the
-cascode and the capacitance between every pair of the five nodes, as `cobsizer model csa` measures
-them on the extracted cell at 1 kHz and 20 MHz. The pair is two exponential devices on a common
-source, the slow loop M14's diode and the leakage device M12, and the bias pins are nodes with
-their own capacitance. The noise is M1's white and 1/f noise at its gate and the drain-current
-noise of M2, M4, M5, M10, M11, M12, M15 and M16, each fitted as white plus 1/f. The model was
-made corner-aware in three steps, each from a comparison with the cell: one transconductance left
-the rise 16 to 21 % long, so the fold node became a node; the return then came out 7 to 9 % short
-until the 3 fF from out to the common source was held; and the ENC was 6 to 7 % high until the
-bias pins filtered the noise of M5 and M15.
+The Verilog-A model holds the cell at each of the 13 corners for charges within the datasheet's
+linear range, selected by the instance parameter `corner` (csa_va.spice passes `.param
+csa_corner`). Its nodes are in, out and the fold node, the pair's common source and the slow loop's
+kg, with the linear conductances of M1, the fold and the cascode and the capacitance between every
+pair of the five nodes, as `cobsizer model csa` measures them on the extracted cell at 1 kHz and 20
+MHz. The pair is two exponential devices on a common source, the slow loop M14's diode and the
+leakage device M12, and the bias pins are nodes with their own capacitance. The noise is M1's white
+and 1/f noise at its gate and the drain-current noise of M2, M4, M5, M10, M11, M12, M15 and M16,
+each fitted as white plus 1/f. The model was made corner-aware in three steps, each from a
+comparison with the cell: one transconductance left the rise 16 to 21 % long, so the fold node
+became a node; the return then came out 7 to 9 % short until the 3 fF from out to the common source
+was held; and the ENC was 6 to 7 % high until the bias pins filtered the noise of M5 and M15.
 
 Against the extracted cell of commit f5be201 (`python -m pytest -s tests/test_veriloga.py`):
 
@@ -461,5 +461,6 @@ Against the extracted cell of commit f5be201 (`python -m pytest -s tests/test_ve
 | ss_rclow_1v62_125, worst peak | +0.9 % | -1.1 % | +0.3 % | -1.5 % |
 | ff_rchigh_1v62_125, worst return | +0.9 % | -0.7 % | +0.9 % | -1.3 % |
 
-The test allows 5 % on the peak, 10 % on the rise and the return and 15 % on the ENC. The model
-is a view for the tile's simulations, not the block; it holds no supply rejection.
+The test allows 5 % on the peak, 10 % on the rise and the return and 15 % on the ENC. The model is
+a view for the tile's simulations, not the block; it holds no supply rejection. Its core is linear,
+so above the linear range it fails to hold the cell: its peak runs high and out falls below vss.
